@@ -1,0 +1,25 @@
+fskd ber5m: 64-bit PRBS-7 at 5 Mbps under supply ripple
+* ------------------------------------------------------------------
+* ber5m.sp  whole circuit, 10 MHz range, 271 ns supply ripple
+* ------------------------------------------------------------------
+
+.include ../tests/cases/stim/ber5m.inc
+.include ../cells/fskd_top.spice
+.include fskd_fixture.inc
+
+vdd     vdd    0  pulse({vdd} {vdd+vstep} 50n 1n 1n 134.5n 271n)
+vload   vload  0  pulse({vdd} {vdd+vstep} 50n 1n 1n 134.5n 271n)
+iref    iref   0  dc 4u
+vrange  range_5m 0  0
+
+.save v(clk) v(data)
+.tran 0.5n 14100n 0 0.1n
+
+.control
+run
+linearize v(clk) v(data)
+set wr_singlescale
+set wr_vecnames
+wrdata record.txt v(clk) v(data)
+.endc
+.end

@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------
+* fskd_top.spice  FSK demodulator, blocks and planned wiring
+* ------------------------------------------------------------------
+* Not a listed cell: benches include it, so each block keeps its own view.
+
+.subckt fskd_top vdd vss rf_in iref vref range_5m clk data
+
+* ------------------------------------------------------------------
+* Clock regenerator
+* ------------------------------------------------------------------
+xlimiter  vdd vss rf_in vbn lim                 fskd_limiter
+xschmitt  vdd vss lim ckin                      fskd_schmitt
+
+* ------------------------------------------------------------------
+* Monoflop timer
+* ------------------------------------------------------------------
+xbias     vdd vss ibias vbn vbp                 fskd_bias
+xdelay    vdd vss iref ibias rst range_5m ramp  fskd_delay
+xcomp     vdd vss ramp vref vbn vbp trip        fskd_comp
+xmonoflop vdd vss ckin trip clk rst             fskd_monoflop
+
+* ------------------------------------------------------------------
+* Data sampler
+* ------------------------------------------------------------------
+xdff      vdd vss ckin clk data                 fskd_dff
+
+* ------------------------------------------------------------------
+* Wire loads between blocks
+* ------------------------------------------------------------------
+xwlim     lim   vss cparasitic c=5f   $ 50 um, limiter to Schmitt
+xwckin    ckin  vss cparasitic c=15f  $ 150 um, to monoflop and flip-flop
+xwvbn     vbn   vss cparasitic c=20f  $ 200 um, bias to limiter and comparator
+xwvbp     vbp   vss cparasitic c=5f   $ 50 um, bias to comparator
+xwibias   ibias vss cparasitic c=5f   $ 50 um
+xwtrip    trip  vss cparasitic c=5f   $ 50 um
+xwrst     rst   vss cparasitic c=5f   $ 50 um
+xwclk     clk   vss cparasitic c=10f  $ 100 um, monoflop to flip-flop and pin
+xwdata    data  vss cparasitic c=5f   $ 50 um
+.ends fskd_top

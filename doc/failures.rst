@@ -1,0 +1,68 @@
+.. ------------------------------------------------------------------
+.. failures.rst  design failures met and their fixes
+.. ------------------------------------------------------------------
+
+========
+Failures
+========
+
+Each note gives a failure met while the first cut was built, its cause and
+its fix. Figures are from schematic runs at the corner named.
+
+1. Monoflop
+===========
+
+1.1 Latch started on its metastable point
+   With a symmetric NAND latch the operating point settled with q and q_n
+   both near 0.55 V at ss, ff and at 1.32 V, and at tt it landed set or
+   reset depending on the solver. The latch is now unbalanced (weak pull-up
+   on the q side, strong on q_n), so every operating point found at nine
+   corner, supply and temperature points with three solver settings is
+   the idle state.
+
+1.2 Flip-flop master started mid-rail
+   The master's keeper was symmetric, so the operating point gave data high,
+   low or mid-rail depending on corner and solver. The keeper is unbalanced
+   towards m1 low, so the flip-flop always starts with data low.
+
+2. Delay element and comparator
+===============================
+
+2.1 Comparator took 10.7 ns
+   The first cut was a five-transistor stage followed by a common-source
+   stage. The first stage's output sat at vss for the whole ramp and had to
+   climb about 0.4 V with a current that grows only linearly with overdrive.
+   The tail was raised to 12 uA and the second stage became a small 1u/1u
+   device against a 2 uA load, which brought the delay to about 5.5 ns.
+
+2.2 Hysteresis load slowed the comparator to 20 ns
+   A cross-coupled load with a ratio of 1.2 flipped about 45 mV past vref,
+   because regeneration on the large load nodes was slow. It was removed.
+
+2.3 Comparator tripped early at the fast corner
+   A wide short second-stage device with a clamp on the first-stage output
+   put the trip point below the clamped level, so trip rose 10 to 55 ns
+   before the crossing. The clamp was removed and the 1u/1u device kept.
+
+2.4 Supply step moved Td by 1.1 to 1.4 %
+   The ramp jumped about 3 mV at the step through capacitance to vdd (a
+   wide 20 um cascode and the comparator pair's well). Cascodes of 6u/0.5u,
+   pair bulks tied to the tail and larger gate bypass caps brought the move
+   to 0.28 to 0.79 %.
+
+2.5 iref pin at 0.19 V at the slow corner
+   The rhigh resistor that sets the cascode gate dropped 0.31 V at wcs and
+   0 C, below the 0.3 V that the bandgap's sink needs. A 40 kOhm rppd
+   replaced it and the pin sits at 0.32 V.
+
+2.6 Comparator offset too large
+   With a 2u/1u load mirror the delay spread over twelve mismatch seeds was
+   about 1.4 ns (near 4.6 mV of offset). A 2u/4u mirror cut it to about
+   0.5 ns at the cost of 2 ns more mean delay.
+
+2.7 Comparator delay above the t_fix budget
+   The comparator alone takes 6.7 to 9.9 ns over corners, against 1 to 4 ns
+   planned for comparator, latch and switch together. About 5 ns appears to
+   be the floor at 12 uA with these node capacitances. The ramp capacitance
+   was lowered to 1.146 pF and 2.397 pF at tt (C*VREF/IREF of 114.6 and
+   239.7 ns) so that Td stays centred in its windows.

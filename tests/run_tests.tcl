@@ -1,0 +1,54 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# run_tests.tcl  the project's own tests
+# ------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set counter tools/bitcount.tcl
+set stimulus tests/cases/stim/demod.inc
+set cases tests/cases/bitcount
+
+# ------------------------------------------------------------------
+# Cases: name, arguments, expected exit, text that the output holds
+# ------------------------------------------------------------------
+set tests [list \
+    perfect         [list -record $cases/perfect.rec]                 0 "bit_errors = 0" \
+    known_answer    [list -record $cases/known4.rec]                  0 "bit_errors = 4" \
+    swapped_edge    [list -record $cases/late_fall.rec]               0 "bit_errors = 0" \
+    last_bit_unread [list -record $cases/no_trailing.rec]             0 "bit_errors = 1" \
+    inverted_data   [list -record $cases/inverted.rec]                0 "bit_errors = 20" \
+    first_good      [list -record $cases/powerup.rec -first-good 1]   0 "first_good_bit = 5" \
+    truncated       [list -record $cases/truncated.rec]               1 "before the count window closes" \
+    missing_record  [list -record $cases/absent.rec]                  1 "cannot be read" \
+    garbled_record  [list -record $cases/garbled.rec]                 1 "line 4 is not three numbers" \
+    wrong_header    [list -record $cases/wrong_header.rec]            1 "does not start with the header" \
+    no_pattern      [list -record $cases/perfect.rec -stimulus $cases/no_pattern.inc] 1 "has no 'pattern' line" \
+    no_supply       [list -record $cases/perfect.rec -vdd ""]         1 "no supply voltage" \
+]
+
+# ------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------
+set passed 0
+set failed 0
+unset -nocomplain env(SIGNOFF_VDD)
+foreach {name arguments exit_code text} $tests {
+    set options [dict merge [list -stimulus $stimulus -vdd 1.2] $arguments]
+    set status 0
+    if {[catch {exec tclsh $counter {*}$options 2>@1} output options_out]} {
+        set status [lindex [dict get $options_out -errorcode] end]
+        if {![string is integer -strict $status]} {
+            set status 99
+        }
+    }
+    if {$status == $exit_code && [string first $text $output] >= 0} {
+        incr passed
+        puts "PASS $name"
+    } else {
+        incr failed
+        puts "FAIL $name: exit $status, output: [string trim $output]"
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
