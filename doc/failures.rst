@@ -66,3 +66,45 @@ its fix. Figures are from schematic runs at the corner named.
    be the floor at 12 uA with these node capacitances. The ramp capacitance
    was lowered to 1.146 pF and 2.397 pF at tt (C*VREF/IREF of 114.6 and
    239.7 ns) so that Td stays centred in its windows.
+
+3. Limiter and Schmitt trigger
+==============================
+
+3.1 Slow and skewed first cut
+   The first cut took 16 to 18 ns with 1.1 ns of rise-fall skew at tt and
+   2.0 ns at fast, and a ripple edge moved ckin by up to 1.1 ns. Stage 1 was
+   slewing into a large second pair and a large Schmitt input. Stage 1 got a
+   12 uA tail, the stage 2 pair shrank to 4u/0.5u and the Schmitt inputs to
+   0.5u and 1u at 0.25 um.
+
+3.2 Output skew at fast
+   The pull-down passes one more mirror than the pull-up, and with too little
+   gain ahead of it lim ramped at only 0.3 V/ns, so the mirror's delay showed
+   up as 0.7 to 0.9 ns of skew. A third 8 uA pair steepened the edges.
+
+3.3 Input time constant below 1 us at fast
+   rhigh is 34 % low at bcs and 85 C, so a 770 kOhm bias resistor gave
+   0.99 us. The resistor was lengthened to 1.04 MOhm, which gives 1.27 us.
+
+3.4 Output polarity inverted
+   The third stage inverted lim, and the bench's delay probe caught it. The
+   output PMOS gates were swapped.
+
+3.5 Bench biased by the carrier start
+   A sine that starts at 0 V leaves 1.5 to 2.3 mV at the gate, which decays
+   with the input time constant and skewed the delay figures by 0.3 to 0.5 ns.
+   Skew is now taken from the gate crossing, each ripple edge is compared with
+   the same cycle of a clean run, and the clean figures start after 3.75 us.
+
+4. Whole-circuit benches
+========================
+
+4.1 Wave file lost its carrier
+   ngspice's linearize makes a new plot holding only the vectors it was
+   given, so a second linearize for the plot found no rf_in. One linearize of
+   all four vectors now feeds both files.
+
+4.2 Record header not recognised
+   wrdata pads its header with spaces, which the bit counter compared as
+   written. The counter now compares the header's words, and its test records
+   are laid out as wrdata writes them.

@@ -28,6 +28,33 @@ set tests [list \
 ]
 
 # ------------------------------------------------------------------
+# Generated inputs equal their generators' output
+# ------------------------------------------------------------------
+proc same_files {committed generated} {
+    foreach path [glob -directory $committed -tails *] {
+        if {![file exists [file join $generated $path]]} {
+            continue
+        }
+        set a [open [file join $committed $path]]
+        set b [open [file join $generated $path]]
+        set equal [expr {[read $a] eq [read $b]}]
+        close $a
+        close $b
+        if {!$equal} {
+            return "$path differs from its generator's output"
+        }
+    }
+    return ""
+}
+
+set scratch [file join $root build tests]
+file delete -force $scratch
+set generators [list \
+    stimuli tests/cases/stim     [list tclsh tools/fskd_stim.tcl $scratch/stim] $scratch/stim \
+    records tests/cases/bitcount [list tclsh tests/cases/bitcount/make_records.tcl $scratch/records] $scratch/records \
+]
+
+# ------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------
 set passed 0
@@ -50,5 +77,22 @@ foreach {name arguments exit_code text} $tests {
         puts "FAIL $name: exit $status, output: [string trim $output]"
     }
 }
+foreach {name committed command generated} $generators {
+    if {[catch {exec {*}$command 2>@1} output]} {
+        set problem "generator failed: $output"
+    } elseif {![llength [glob -nocomplain -directory $generated *]]} {
+        set problem "generator wrote nothing"
+    } else {
+        set problem [same_files $committed $generated]
+    }
+    if {$problem eq ""} {
+        incr passed
+        puts "PASS generated_$name"
+    } else {
+        incr failed
+        puts "FAIL generated_$name: $problem"
+    }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -78,8 +78,11 @@ proc record {stimulus path args} {
 # ------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------
-cd [file dirname [info script]]
-set stimulus ../stim/demod.inc
+set here [file dirname [file normalize [info script]]]
+set folder [expr {[llength $argv] ? [lindex $argv 0] : $here}]
+file mkdir $folder
+cd $folder
+set stimulus [file join $here .. stim demod.inc]
 record $stimulus perfect.rec
 record $stimulus known4.rec flip {3} extra {8} miss {14}
 record $stimulus no_trailing.rec stop 1

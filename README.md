@@ -1,0 +1,110 @@
+# fskd
+
+fskd is the forward-data FSK demodulator of a cochlear-implant stimulator's inductive link, on IHP SG13G2 with
+sg13_lv devices at 1.2 V (1.08 to 1.32 V, 0 to 85 °C). It squares a 10 MHz or 5 MHz FSK carrier, recovers a
+constant clock with a monoflop and samples the data at up to 5 Mbps. A logic 1 is one cycle of f1 and a logic 0
+is two cycles of f0 = 2·f1. The stimulator's logic shares the supply, so every block is built to reject supply
+steps, and there is no trim.
+
+The carrier is AC-coupled into a three-stage limiter with replica-biased loads and squared by a Schmitt trigger
+into `ckin`. The first rising `ckin` edge of a bit sets a latch, which releases a ramp charged from a cascoded
+mirror of the 4 µA reference. A comparator trips when the ramp crosses the 0.4 V reference and resets the latch,
+so `clk` is high for Td = C·VREF/IREF + t_fix. A flip-flop samples `ckin` on the falling edge of `clk`. At that
+moment a 1-bit has `ckin` low and a 0-bit has it high in its second f0 cycle, so `data` is the inverse of `ckin`.
+The method follows the monoflop technique of "A wideband frequency-shift keying demodulator for wireless neural
+stimulation microsystems" (Journal of Zhejiang University SCIENCE A, 2006), Methods and Eq. 1 and 2.
+
+```
+ rf_in ──►[fskd_limiter]── lim ──►[fskd_schmitt]── ckin ──┬──────────────►[fskd_dff]──► data
+          AC-coupled pairs,                               │                  ▲
+          replica-biased loads                            ▼                  │ falling clk
+ iref ──►[fskd_delay]── ramp ──►[fskd_comp]── trip ──►[fskd_monoflop]────────┴──► clk
+          cascode mirror,  vref ──►                        set-reset latch
+          C1 or C1 + C2  ◄──────────── rst ─────────────────────┘
+              │ ibias           ▲ range_5m
+              ▼
+          [fskd_bias]── vbn, vbp ──► limiter and comparator tails
+```
+
+## 1. Results
+
+The table gives the worst figure over the tt, slow and fast corners for every row of the specification. All of
+them are schematic figures of the first-cut circuit with estimated wire loads, from `signoff sim
+signoff/fskd.toml BENCH --corner C` run once at each corner. Td comes from 30 fixed-seed mismatch samples a
+corner. doc/datasheet.rst has every corner.
+
+| row                                       | limit              | worst over corners | bench, kind           |
+|-------------------------------------------|--------------------|--------------------|-----------------------|
+| Td, 10 MHz range                          | 105 to 145 ns      | 113.2 to 136.9 ns  | td, schematic         |
+| Td, 5 MHz range                           | 210 to 290 ns      | 223.9 to 276.9 ns  | td, schematic         |
+| Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 0.88 %             | tdstep, schematic     |
+| Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 0.57 %             | tdstep, schematic     |
+| bit errors, 20 bits at 5 Mbps             | 0                  | 0                  | demod, schematic      |
+| bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0                  | ber5m, schematic      |
+| bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0                  | ber2m5, schematic     |
+| power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 83.0 µW (tt)       | power, schematic      |
+| model Td against transistors              | 4 %                | not built          | model                 |
+| logic bench, reset test, flow slack       | 0 failures, 0 ns   | not built          | logic, flow           |
+
+The real-number model, the word logic and its flow, the drawn delay element and the planted faults are not
+built yet. They stand in signoff/pending with the limiter's mismatch run, which has not been done.
+
+## 2. Pins
+
+The pins of `fskd_top` are listed below in subcircuit order.
+
+| pin      | direction | function |
+|----------|-----------|----------|
+| vdd      | supply    | 1.08 to 1.32 V, shared with the stimulator's logic |
+| vss      | ground    | |
+| rf_in    | input     | FSK carrier, 100 mV peak from a 1 kΩ source, AC-coupled inside |
+| iref     | output    | 4 µA sunk by the bandgap, the pin sits between 0.32 and 0.73 V |
+| vref     | input     | 0.4 V from the bandgap, through up to 10 kΩ, decoupled inside |
+| range_5m | input     | low for the 10 MHz range (5 Mbps), high for the 5 MHz range (2.5 Mbps) |
+| clk      | output    | recovered clock, high for Td from the first rising carrier edge of each bit |
+| data     | output    | changes on the falling edge of `clk` and is read on its next rising edge |
+
+Every pattern starts with at least four 1-bits, which align the monoflop, and ends with two more 1-bits, so
+that the last data bit is read. The input high-pass takes several microseconds to settle after the supply rises
+(section 3.3 of doc/datasheet.rst), which is longer than the preamble.
+
+## 3. Use
+
+Two commands cover the normal work. Both run from the repository's root.
+
+| command     | what it does |
+|-------------|--------------|
+| `make demo` | simulates the whole circuit at tt on the demod pattern, prints its bit errors and plots carrier, `ckin`, `clk` and `data` into doc/demod_tt.png |
+| `make test` | what CI runs: the project's own tests, then `signoff run signoff/fskd.toml`, then the pending list |
+
+`make demo` needs gnuplot (Debian's gnuplot-nox). `make powerup CORNER=slow` runs the power-up bench at one corner.
+`signoff sim signoff/fskd.toml BENCH --corner tt` runs one bench at one corner while a block is worked on.
+
+![carrier, ckin, clk and data at tt](doc/demod_tt.png)
+
+## 4. Sign-off
+
+The project needs the `signoff` command, which judges what the project built against the locked rows of the
+specification (signoff/fskd.limits.toml, a copy that is never edited). Only a last line of SIGNOFF PASS is signed
+off. While rows, cells or faults are still open, the run ends with SIGNOFF OPEN and lists them from
+signoff/pending, and any miss that is not listed there ends it with SIGNOFF FAIL.
+
+CI (.ci/run) installs the packages it uses, runs `make test`, and ends with the count of the project's own tests.
+The own tests check the bit counter (tools/bitcount.tcl) against synthetic records with known answers. CI's wall
+time is recorded below.
+
+| run                                   | machine | wall time |
+|---------------------------------------|---------|-----------|
+
+## 5. Files
+
+The repository is laid out as follows.
+
+| folder     | contents |
+|------------|----------|
+| cells/     | one hand-written subcircuit a file, and fskd_top, which benches include |
+| benches/   | ngspice testbenches, and the fixture that the whole-circuit benches share |
+| tools/     | stimulus generator, bit counter and demo plot |
+| tests/     | the own tests, bench stimuli and counter records in tests/cases/ |
+| signoff/   | the configuration, the locked limits and the pending list |
+| doc/       | datasheet, design review table and failure notes |
