@@ -9,11 +9,11 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before any design work by readers who got only the
-requirements and the plan, worked concrete cases by hand and reported the
-faults they could show. The plan was fixed for each finding, and no limit
-was eased. The table below gives each finding with the test or run that
-covers it in this project.
+The design review of the plan, held before any design work, found the
+faults below, each with a failing case worked by hand and with no
+simulation. The plan was fixed for each finding, and no limit was eased.
+The table gives each finding with the test or run that covers it in this
+project.
 
 .. list-table::
    :header-rows: 1

@@ -93,8 +93,12 @@ CI (.ci/run) installs the packages it uses, runs `make test`, and ends with the 
 The own tests check the bit counter (tools/bitcount.tcl) against synthetic records with known answers. CI's wall
 time is recorded below.
 
-| run                                   | machine | wall time |
-|---------------------------------------|---------|-----------|
+| run                                           | machine | wall time      |
+|-----------------------------------------------|---------|----------------|
+| `.ci/run` on a clean clone, SIGNOFF OPEN      | 8 cores | 709 s (12 min) |
+
+That run's `signoff run` gave the same worst figure for every row as the table of section 1, and ended with
+SIGNOFF OPEN because the items of signoff/pending are still open.
 
 ## 5. Files
 
