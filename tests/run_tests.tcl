@@ -31,9 +31,9 @@ set tests [list \
 # Generated inputs equal their generators' output
 # ------------------------------------------------------------------
 proc same_files {committed generated} {
-    foreach path [glob -directory $committed -tails *] {
-        if {![file exists [file join $generated $path]]} {
-            continue
+    foreach path [glob -directory $generated -tails *] {
+        if {![file exists [file join $committed $path]]} {
+            return "$path is generated but not committed"
         }
         set a [open [file join $committed $path]]
         set b [open [file join $generated $path]]
