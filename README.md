@@ -96,9 +96,10 @@ time is recorded below.
 | run                                           | machine | wall time      |
 |-----------------------------------------------|---------|----------------|
 | `.ci/run` on a clean clone, SIGNOFF OPEN      | 8 cores | 709 s (12 min) |
+| `.ci/run` on a clean clone, SIGNOFF OPEN      | 8 cores | 801 s (13 min) |
 
-That run's `signoff run` gave the same worst figure for every row as the table of section 1, and ended with
-SIGNOFF OPEN because the items of signoff/pending are still open.
+The first run's `signoff run` gave the same worst figure for every row as the table of section 1, and both runs ended
+with SIGNOFF OPEN because the items of signoff/pending are still open.
 
 ## 5. Files
 
