@@ -8,6 +8,7 @@
 * References from the chip's bandgap
 * ------------------------------------------------------------------
 rref      iref     0  100meg
+cref      iref     0  200f
 vrefsrc   vrefsrc  0  0.4
 rvref     vrefsrc  vref  10k
 

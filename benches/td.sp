@@ -3,14 +3,13 @@ fskd td: monoflop time Td on both ranges
 * td.sp  monoflop time on the 10 MHz and 5 MHz ranges
 * ------------------------------------------------------------------
 
+.include fskd_timer.inc
+
 * ------------------------------------------------------------------
-* Supply and references
+* Supply, reference current and range
 * ------------------------------------------------------------------
 vdd      vdd      0  {vdd}
 iref     iref     0  dc 4u
-rref     iref     0  100meg
-vrefsrc  vrefsrc  0  0.4
-rvref    vrefsrc  vref  10k
 
 * Range switches while the timer is idle, after the third pulse.
 vrange   rangedrv 0  pwl(0 0 1000n 0 1001n {vdd})
@@ -21,32 +20,6 @@ rrange   rangedrv range_5m  1k
 * ------------------------------------------------------------------
 vck      ckdrv    0  pulse({vdd} 0 20n 1n 1n 199n 400n)
 xckin    ckin ckdrv vdd 0  sg13g2_inv_1
-
-* ------------------------------------------------------------------
-* Timer and sampler
-* ------------------------------------------------------------------
-xbias     vdd 0 ibias vbn vbp                 fskd_bias
-xdelay    vdd 0 iref ibias rst range_5m ramp  fskd_delay
-xcomp     vdd 0 ramp vref vbn vbp trip        fskd_comp
-xmonoflop vdd 0 ckin trip clk rst             fskd_monoflop
-xdff      vdd 0 ckin clk data                 fskd_dff
-
-xwckin    ckin  0 cparasitic c=15f
-xwvbn     vbn   0 cparasitic c=20f
-xwvbp     vbp   0 cparasitic c=5f
-xwibias   ibias 0 cparasitic c=5f
-xwtrip    trip  0 cparasitic c=5f
-xwrst     rst   0 cparasitic c=5f
-xwclk     clk   0 cparasitic c=10f
-xwdata    data  0 cparasitic c=5f
-
-* ------------------------------------------------------------------
-* Output loads
-* ------------------------------------------------------------------
-xloadclk  clkout  clk  vdd 0  sg13g2_buf_1
-xloaddata dataout data vdd 0  sg13g2_buf_1
-xcclk     clk  0 cparasitic c=20f
-xcdata    data 0 cparasitic c=20f
 
 .save v(clk) v(vdd)
 .tran 0.1n 2000n 0 0.2n

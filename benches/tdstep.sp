@@ -3,17 +3,27 @@ fskd tdstep: Td against a supply step
 * tdstep.sp  monoflop time through 100 mV supply steps
 * ------------------------------------------------------------------
 
-* ------------------------------------------------------------------
-* Supply steps mid-ramp of pulses 3, 5, 9 and 11
-* ------------------------------------------------------------------
-vdd      vdd      0  pwl(0 {vdd} 880n {vdd} 881n {vdd+vstep} 1680n {vdd+vstep} 1681n {vdd}
-+                        3345n {vdd} 3346n {vdd+vstep} 4145n {vdd+vstep} 4146n {vdd})
-iref     iref     0  dc 4u
-rref     iref     0  100meg
-vrefsrc  vrefsrc  0  0.4
-rvref    vrefsrc  vref  10k
+.include fskd_timer.inc
 
-vrange   rangedrv 0  pwl(0 0 2300n 0 2301n {vdd})
+* ------------------------------------------------------------------
+* Supply steps
+* ------------------------------------------------------------------
+* Pulse k starts at 20 + 400 (k - 1) ns. Each range takes a step 2 ns into
+* its ramp (pulses 3 and 13, the other way on 9 and 19) and one mid-ramp
+* (pulses 5 and 15, the other way on 7 and 17).
+vdd      vdd      0  pwl(0 {vdd}
++                        822n  {vdd}        823n  {vdd+vstep}
++                        1680n {vdd+vstep}  1681n {vdd}
++                        2480n {vdd}        2481n {vdd+vstep}
++                        3222n {vdd+vstep}  3223n {vdd}
++                        4822n {vdd}        4823n {vdd+vstep}
++                        5740n {vdd+vstep}  5741n {vdd}
++                        6540n {vdd}        6541n {vdd+vstep}
++                        7222n {vdd+vstep}  7223n {vdd})
+iref     iref     0  dc 4u
+
+* Range switches while the timer is idle, after the tenth pulse.
+vrange   rangedrv 0  pwl(0 0 3900n 0 3901n {vdd})
 rrange   rangedrv range_5m  1k
 
 * ------------------------------------------------------------------
@@ -22,61 +32,42 @@ rrange   rangedrv range_5m  1k
 vck      ckdrv    0  pulse({vdd} 0 20n 1n 1n 199n 400n)
 xckin    ckin ckdrv vdd 0  sg13g2_inv_1
 
-* ------------------------------------------------------------------
-* Timer and sampler
-* ------------------------------------------------------------------
-xbias     vdd 0 ibias vbn vbp                 fskd_bias
-xdelay    vdd 0 iref ibias rst range_5m ramp  fskd_delay
-xcomp     vdd 0 ramp vref vbn vbp trip        fskd_comp
-xmonoflop vdd 0 ckin trip clk rst             fskd_monoflop
-xdff      vdd 0 ckin clk data                 fskd_dff
-
-xwckin    ckin  0 cparasitic c=15f
-xwvbn     vbn   0 cparasitic c=20f
-xwvbp     vbp   0 cparasitic c=5f
-xwibias   ibias 0 cparasitic c=5f
-xwtrip    trip  0 cparasitic c=5f
-xwrst     rst   0 cparasitic c=5f
-xwclk     clk   0 cparasitic c=10f
-xwdata    data  0 cparasitic c=5f
-
-* ------------------------------------------------------------------
-* Output loads
-* ------------------------------------------------------------------
-xloadclk  clkout  clk  vdd 0  sg13g2_buf_1
-xloaddata dataout data vdd 0  sg13g2_buf_1
-xcclk     clk  0 cparasitic c=20f
-xcdata    data 0 cparasitic c=20f
-
 .save v(clk) v(vdd)
-.tran 0.1n 4800n 0 0.2n
+.tran 0.1n 8000n 0 0.2n
 
 .control
 run
 meas tran vlevel find v(vdd) at=10n
 let half = vlevel/2
 
-* pulse widths, 10 MHz range 2 to 6 and 5 MHz range 8 to 12
-let width = vector(13)
-foreach n 2 3 4 5 6 8 9 10 11 12
+* pulse widths, 10 MHz range 2 to 10 and 5 MHz range 12 to 20
+let width = vector(21)
+foreach n 2 3 4 5 6 7 8 9 10 12 13 14 15 16 17 18 19 20
   meas tran up   when v(clk)=$&half rise=$n
   meas tran down when v(clk)=$&half fall=$n
   let width[$n] = down - up
 end
 
+* largest move against the last pulse before the first step
 let dtd10 = 0
-foreach n 3 4 5 6
+foreach n 3 4 5 6 7 8 9 10
   let move = abs(width[$n] - width[2]) / width[2] * 100
   if move gt dtd10
     let dtd10 = move
   end
 end
 let dtd5 = 0
-foreach n 9 10 11 12
-  let move = abs(width[$n] - width[8]) / width[8] * 100
+foreach n 13 14 15 16 17 18 19 20
+  let move = abs(width[$n] - width[12]) / width[12] * 100
   if move gt dtd5
     let dtd5 = move
   end
+end
+let k = 2
+while k < 21
+  let wns = width[k]*1e9
+  echo "w $&k $&wns"
+  let k = k + 1
 end
 echo "dtd10_pct = $&dtd10"
 echo "dtd5_pct = $&dtd5"

@@ -3,47 +3,61 @@
 * ------------------------------------------------------------------
 .subckt fskd_delay vdd vss iref ibias rst range_5m ramp
 
-* mirror input
+* ------------------------------------------------------------------
+* Mirror input
+* ------------------------------------------------------------------
 * The cascode gate is the iref pin itself, held 0.15 to 0.18 V below the mirror gate by
 * XRC, so the pin stays above 0.3 V at 1.08 V without a stacked diode. XRC is rppd
 * because rhigh spreads too far over temperature for that drop.
 XM1   src1  gate  vdd   vdd  sg13_lv_pmos w=40u  l=4u     $ large area for ratio matching
 XM1C  gate  iref  src1  vdd  sg13_lv_pmos w=6u   l=0.5u   $ small: little vdd coupling into ramp
 XRC   gate  iref  vss   rppd w=0.5u l=80u b=0             $ 40 kOhm: 0.2 V for src1 headroom
-XCG   gate  vdd   cap_cmim w=30u  l=30u                   $ mirror gate follows a vdd step
 XCC   iref  vdd   cap_cmim w=20u  l=20u                   $ cascode gate follows a vdd step
 
-* ramp leg
-XM2   src2  gate  vdd   vdd  sg13_lv_pmos w=40u  l=4u
-XM2C  ramp  iref  src2  vdd  sg13_lv_pmos w=6u   l=0.5u
+* ------------------------------------------------------------------
+* Gate filter
+* ------------------------------------------------------------------
+* The iref pin's own capacitance must follow a vdd step, and its charge flows through
+* the diode leg. The output legs take the mirror gate through a filter of about 1 us,
+* so that only a small share of that charge reaches one ramp.
+XRF   gate  gatef vdd   rhigh w=0.5u l=100u b=0           $ 270 kOhm over an NWell on vdd, so gatef has little capacitance to vss
+XCG   gatef vdd   cap_cmim w=30u  l=30u                   $ bypass on the filtered side
 
-* bias leg
-XM3   src3  gate  vdd   vdd  sg13_lv_pmos w=40u  l=4u
+* ------------------------------------------------------------------
+* Ramp and bias legs
+* ------------------------------------------------------------------
+XM2   src2  gatef vdd   vdd  sg13_lv_pmos w=40u  l=4u
+XM2C  ramp  iref  src2  vdd  sg13_lv_pmos w=6u   l=0.5u
+XM3   src3  gatef vdd   vdd  sg13_lv_pmos w=40u  l=4u
 XM3C  ibias iref  src3  vdd  sg13_lv_pmos w=6u   l=0.5u
 
-* reset and range switches
-XMR   ramp  rst   vss   vss  sg13_lv_nmos w=2u   l=0.13u  $ resets 2.4 pF in a few ns
-XMS   bot   range_5m vss vss sg13_lv_nmos w=2u   l=0.13u
+* ------------------------------------------------------------------
+* Reset and range switches
+* ------------------------------------------------------------------
+XMR   ramp  rst   vss   vss  sg13_lv_nmos w=2u   l=0.13u  $ resets 2.5 pF in a few ns
+XMS   bot   range_5m vss vss sg13_lv_nmos w=2u   l=0.13u  $ beside the C2 array, short strap
 
-* C1, five units
-XC1a  ramp  vss   cap_cmim w=11.8u l=11.8u                $ 211 fF unit
-XC1b  ramp  vss   cap_cmim w=11.8u l=11.8u
-XC1c  ramp  vss   cap_cmim w=11.8u l=11.8u
-XC1d  ramp  vss   cap_cmim w=11.8u l=11.8u
-XC1e  ramp  vss   cap_cmim w=11.8u l=11.8u
+* ------------------------------------------------------------------
+* C1 and C2, equal arrays of five units
+* ------------------------------------------------------------------
+XC1a  ramp  vss   cap_cmim w=12.07u l=12.07u              $ 220 fF unit, centres both Td windows
+XC1b  ramp  vss   cap_cmim w=12.07u l=12.07u
+XC1c  ramp  vss   cap_cmim w=12.07u l=12.07u
+XC1d  ramp  vss   cap_cmim w=12.07u l=12.07u
+XC1e  ramp  vss   cap_cmim w=12.07u l=12.07u
+XC2a  ramp  bot   cap_cmim w=12.07u l=12.07u
+XC2b  ramp  bot   cap_cmim w=12.07u l=12.07u
+XC2c  ramp  bot   cap_cmim w=12.07u l=12.07u
+XC2d  ramp  bot   cap_cmim w=12.07u l=12.07u
+XC2e  ramp  bot   cap_cmim w=12.07u l=12.07u
 
-* C2, six units
-XC2a  ramp  bot   cap_cmim w=11.8u l=11.8u
-XC2b  ramp  bot   cap_cmim w=11.8u l=11.8u
-XC2c  ramp  bot   cap_cmim w=11.8u l=11.8u
-XC2d  ramp  bot   cap_cmim w=11.8u l=11.8u
-XC2e  ramp  bot   cap_cmim w=11.8u l=11.8u
-XC2f  ramp  bot   cap_cmim w=11.8u l=11.8u
-
-* wiring
-XCW1  ramp  vss   cparasitic c=20f
-XCW2  bot   vss   cparasitic c=10f
+* ------------------------------------------------------------------
+* Wire loads inside the block
+* ------------------------------------------------------------------
+XCW1  ramp  vss   cparasitic c=10f
+XCW2  bot   vss   cparasitic c=3f
 XCW3  gate  vss   cparasitic c=5f
-XCW4  iref  vss   cparasitic c=5f
+XCW4  gatef vss   cparasitic c=5f
+XCW5  iref  vss   cparasitic c=5f
 
 .ends fskd_delay

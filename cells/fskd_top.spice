@@ -28,6 +28,7 @@ xdff      vdd vss ckin clk data                 fskd_dff
 * Wire loads between blocks
 * ------------------------------------------------------------------
 xwlim     lim   vss cparasitic c=5f   $ 50 um, limiter to Schmitt
+xwramp    ramp  vss cparasitic c=20f  $ 200 um, delay element to comparator
 xwckin    ckin  vss cparasitic c=15f  $ 150 um, to monoflop and flip-flop
 xwvbn     vbn   vss cparasitic c=20f  $ 200 um, bias to limiter and comparator
 xwvbp     vbp   vss cparasitic c=5f   $ 50 um, bias to comparator
