@@ -12,14 +12,14 @@ vload   vload  0  pulse({vdd} {vdd+vstep} 50n 1n 1n 134.5n 271n)
 iref    iref   0  dc 4u
 vrange  range_5m 0  {vdd}
 
-.save v(clk) v(data)
+.save v(clk) v(data) v(xdut.ckin)
 .tran 0.5n 28100n 0 0.1n
 
 .control
 run
-linearize v(clk) v(data)
+linearize v(clk) v(data) v(xdut.ckin)
 set wr_singlescale
 set wr_vecnames
-wrdata record.txt v(clk) v(data)
+wrdata record.txt v(clk) v(data) v(xdut.ckin)
 .endc
 .end

@@ -13,14 +13,14 @@ iref    iref   0  dc 4u
 vrange  range_5m 0  0
 
 .save v(clk) v(data) v(rf_in) v(xdut.ckin)
-.tran 0.5n 5300n 0 0.1n
+.tran 0.5n 6700n 0 0.1n
 
 .control
 run
 linearize v(rf_in) v(xdut.ckin) v(clk) v(data)
 set wr_singlescale
 set wr_vecnames
-wrdata record.txt v(clk) v(data)
+wrdata record.txt v(clk) v(data) v(xdut.ckin)
 wrdata wave.txt v(rf_in) v(xdut.ckin) v(clk) v(data)
 .endc
 .end

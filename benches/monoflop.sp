@@ -3,14 +3,13 @@ fskd monoflop: start from a high ramp, full clk load
 * monoflop.sp  timer loop from the ramp-high state
 * ------------------------------------------------------------------
 
+.include fskd_timer.inc
+
 * ------------------------------------------------------------------
-* Supply and references
+* Supply, reference current and range
 * ------------------------------------------------------------------
 vdd      vdd      0  {vdd}
 iref     iref     0  dc 4u
-rref     iref     0  100meg
-vrefsrc  vrefsrc  0  0.4
-rvref    vrefsrc  vref  10k
 vrange   range_5m 0  0
 
 * ------------------------------------------------------------------
@@ -18,32 +17,6 @@ vrange   range_5m 0  0
 * ------------------------------------------------------------------
 vck      ckdrv    0  pulse({vdd} 0 100n 1n 1n 99n 200n)
 xckin    ckin ckdrv vdd 0  sg13g2_inv_1
-
-* ------------------------------------------------------------------
-* Timer and sampler
-* ------------------------------------------------------------------
-xbias     vdd 0 ibias vbn vbp                 fskd_bias
-xdelay    vdd 0 iref ibias rst range_5m ramp  fskd_delay
-xcomp     vdd 0 ramp vref vbn vbp trip        fskd_comp
-xmonoflop vdd 0 ckin trip clk rst             fskd_monoflop
-xdff      vdd 0 ckin clk data                 fskd_dff
-
-xwckin    ckin  0 cparasitic c=15f
-xwvbn     vbn   0 cparasitic c=20f
-xwvbp     vbp   0 cparasitic c=5f
-xwibias   ibias 0 cparasitic c=5f
-xwtrip    trip  0 cparasitic c=5f
-xwrst     rst   0 cparasitic c=5f
-xwclk     clk   0 cparasitic c=10f
-xwdata    data  0 cparasitic c=5f
-
-* ------------------------------------------------------------------
-* Output loads
-* ------------------------------------------------------------------
-xloadclk  clkout  clk  vdd 0  sg13g2_buf_1
-xloaddata dataout data vdd 0  sg13g2_buf_1
-xcclk     clk  0 cparasitic c=20f
-xcdata    data 0 cparasitic c=20f
 
 * The operating point is solved with the ramp held above vref, the state
 * that once locked the timer up, and the ramp is let go at t = 0.

@@ -13,7 +13,7 @@ vload   vload  0  {vdd}
 iref    iref   0  dc 4u
 vrange  range_5m 0  0
 
-.save v(clk) v(data) i(vdd) v(vdd)
+.save v(clk) v(data) v(xdut.ckin) i(vdd) v(vdd)
 .tran 0.5n 7700n 0 0.1n
 
 .control
@@ -22,9 +22,9 @@ meas tran isupply avg i(vdd) from=900n to=7700n
 meas tran vsupply avg v(vdd) from=900n to=7700n
 let p_uw = -isupply*vsupply*1e6
 echo "p_uw = $&p_uw"
-linearize v(clk) v(data)
+linearize v(clk) v(data) v(xdut.ckin)
 set wr_singlescale
 set wr_vecnames
-wrdata record.txt v(clk) v(data)
+wrdata record.txt v(clk) v(data) v(xdut.ckin)
 .endc
 .end

@@ -14,14 +14,14 @@ vload   vload  0  pwl(0 0 100n {vdd})
 iref    iref   0  pwl(0 0 100n 0 200n 4u)
 vrange  range_5m 0  0
 
-.save v(clk) v(data)
+.save v(clk) v(data) v(xdut.ckin)
 .tran 0.5n 6800n 0 0.1n uic
 
 .control
 run
-linearize v(clk) v(data)
+linearize v(clk) v(data) v(xdut.ckin)
 set wr_singlescale
 set wr_vecnames
-wrdata record.txt v(clk) v(data)
+wrdata record.txt v(clk) v(data) v(xdut.ckin)
 .endc
 .end

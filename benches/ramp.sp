@@ -1,91 +1,59 @@
-fskd ramp bench: delay element, comparator and bias
+fskd ramp: ramp time, comparator delay and recovery
 * ------------------------------------------------------------------
-* ramp.sp  Ramp time, recovery and supply step
+* ramp.sp  ramp, comparator and reset timing on both ranges
 * ------------------------------------------------------------------
-* Four copies run side by side: 10 MHz clean (a), 10 MHz with the step (b),
-* 5 MHz clean (c) and 5 MHz with the step (d). i_ua is the vdd current of copy a,
-* including the 4 uA that leaves through iref. The bench gates of a and c run from
-* vlog, so their current is left out.
 
-.param tfall   = 50n
-.param hold10  = 150n
-.param hold5   = 300n
-.param tstep10 = 'tfall + 60n'
-.param tstep5  = 'tfall + 120n'
+.include fskd_timer.inc
 
 * ------------------------------------------------------------------
-* Supplies and references
+* Supply, reference current and range
 * ------------------------------------------------------------------
-Vdda  vdda  0 {vdd}
-Vddb  vddb  0 pwl(0 {vdd} {tstep10} {vdd} {tstep10 + 1n} {vdd + vstep})
-Vddc  vddc  0 {vdd}
-Vddd  vddd  0 pwl(0 {vdd} {tstep5} {vdd} {tstep5 + 1n} {vdd + vstep})
-Vlog  vlog  0 {vdd}
+vdd      vdd      0  {vdd}
+iref     iref     0  dc 4u
 
-Vref  vref0 0 0.4
-Vlo   lo    0 0
-Vhi   hi    0 {vdd}
-
-Vgo10 go10  0 pulse(0 {vdd} {tfall} 1n 1n {hold10} 1)
-Vgo5  go5   0 pulse(0 {vdd} {tfall} 1n 1n {hold5} 1)
+* Range switches while the timer is idle, after the third pulse.
+vrange   rangedrv 0  pwl(0 0 1000n 0 1001n {vdd})
+rrange   rangedrv range_5m  1k
 
 * ------------------------------------------------------------------
-* One copy: bias, delay element and comparator as in the IP
+* Carrier edges at 2.5 MHz through a kit inverter
 * ------------------------------------------------------------------
-.subckt ramp_copy vdd vlogic vref0 range go trip rst ramp
-Iref  iref  0     dc 4u
-Rref  iref  0     100meg
-Rvref vref0 vref  10k
-Xbias vdd 0 ibias vbn vbp fskd_bias
-Xdel  vdd 0 iref ibias rst range ramp fskd_delay
-Xcomp vdd 0 ramp vref vbn vbp trip fskd_comp
-Xdrv  rst go vlogic 0 sg13g2_inv_1
-Xload tripb trip vlogic 0 sg13g2_inv_1
-XCL   trip 0 cparasitic c=5f
-.ends ramp_copy
+vck      ckdrv    0  pulse({vdd} 0 20n 1n 1n 199n 400n)
+xckin    ckin ckdrv vdd 0  sg13g2_inv_1
 
-Xa vdda vlog vref0 lo go10 tripa rsta rampa ramp_copy
-Xb vddb vddb vref0 lo go10 tripb rstb rampb ramp_copy
-Xc vddc vlog vref0 hi go5  tripc rstc rampc ramp_copy
-Xd vddd vddd vref0 hi go5  tripd rstd rampd ramp_copy
+.save v(clk) v(rst) v(ramp) v(trip) v(vref) v(vdd)
+.tran 0.1n 2000n 0 0.2n
 
-* ------------------------------------------------------------------
-* Run and figures
-* ------------------------------------------------------------------
 .control
-save v(vdda) v(vddb) v(rsta) v(rstb) v(rstc) v(rstd) v(tripa) v(tripb) v(tripc) v(tripd) i(vdda)
-tran 0.05n 420n 0 0.1n
+run
+meas tran vlevel find v(vdd) at=10n
+let half = vlevel/2
 
-* edges at half of the supply that the copy has at that time
-let half  = v(vdda)[0]/2
-let halfs = v(vddb)[length(v(vddb)) - 1]/2
-meas tran ta_rst  when v(rsta)=$&half  fall=1
-meas tran ta_trip when v(tripa)=$&half rise=1
-meas tran tb_rst  when v(rstb)=$&half  fall=1
-meas tran tb_trip when v(tripb)=$&halfs rise=1
-meas tran tc_rst  when v(rstc)=$&half  fall=1
-meas tran tc_trip when v(tripc)=$&half rise=1
-meas tran td_rst  when v(rstd)=$&half  fall=1
-meas tran td_trip when v(tripd)=$&halfs rise=1
-meas tran ta_set  when v(rsta)=$&half  rise=1
-meas tran ta_clr  when v(tripa)=$&half fall=1
-meas tran tc_set  when v(rstc)=$&half  rise=1
-meas tran tc_clr  when v(tripc)=$&half fall=1
-meas tran ia avg i(vdda) from=20n to=400n
+* ------------------------------------------------------------------
+* Pulse 2 on the 10 MHz range, pulse 5 on the 5 MHz range
+* ------------------------------------------------------------------
+meas tran start10 when v(rst)=$&half fall=2
+meas tran cross10 when v(ramp)=v(vref) rise=2
+meas tran trip10  when v(trip)=$&half rise=2
+meas tran reset10 when v(rst)=$&half rise=2
+meas tran clear10 when v(trip)=$&half fall=2
+meas tran start5  when v(rst)=$&half fall=5
+meas tran cross5  when v(ramp)=v(vref) rise=5
+meas tran trip5   when v(trip)=$&half rise=5
+meas tran reset5  when v(rst)=$&half rise=5
+meas tran clear5  when v(trip)=$&half fall=5
 
-let tramp10_ns = (ta_trip - ta_rst)*1e9
-let tramp5_ns  = (tc_trip - tc_rst)*1e9
-let trec10_ns  = (ta_clr - ta_set)*1e9
-let trec5_ns   = (tc_clr - tc_set)*1e9
-let dtd10_pct  = abs((tb_trip - tb_rst) - (ta_trip - ta_rst))/(ta_trip - ta_rst)*100
-let dtd5_pct   = abs((td_trip - td_rst) - (tc_trip - tc_rst))/(tc_trip - tc_rst)*100
-let i_ua       = -ia*1e6
+let tramp10_ns = (cross10 - start10)*1e9
+let tramp5_ns  = (cross5 - start5)*1e9
+let tcomp10_ns = (trip10 - cross10)*1e9
+let tcomp5_ns  = (trip5 - cross5)*1e9
+let trec10_ns  = (clear10 - reset10)*1e9
+let trec5_ns   = (clear5 - reset5)*1e9
 echo "tramp10_ns = $&tramp10_ns"
 echo "tramp5_ns = $&tramp5_ns"
+echo "tcomp10_ns = $&tcomp10_ns"
+echo "tcomp5_ns = $&tcomp5_ns"
 echo "trec10_ns = $&trec10_ns"
 echo "trec5_ns = $&trec5_ns"
-echo "dtd10_pct = $&dtd10_pct"
-echo "dtd5_pct = $&dtd5_pct"
-echo "i_ua = $&i_ua"
 .endc
 .end

@@ -94,3 +94,152 @@ project.
        operating point, and faults aimed at demod, the model and the drawn
        block's own row.
      - CI wall time recorded in the README
+
+2. Review of the first cut
+==========================
+
+The first cut was read as a design review once it had landed, and three
+cases written apart from the project were simulated on it. The table gives
+each finding, its fix and the run that covers it. DR-1's fix is replaced by
+DR-9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 40 40 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-9
+     - departs from the specification
+     - C2 had six units against five in C1, while C1 and C2 must be equal.
+       With C2 cut to five units alone, Td5 at the fast corner fell to
+       205.0 to 209.7 ns over 30 samples, because 2 Td10 - Td5 is about
+       20 ns at every corner.
+     - C2 equals C1 (five units each). Both arrays were scaled to 220 fF
+       units to centre the two windows, so the worst ends are Td10 at slow
+       and Td5 at fast.
+     - ``td`` (rows td_10m and td_5m) at tt, slow and fast with 30 samples,
+       on the extracted delay element
+   * - DR-10
+     - hides window erosion
+     - The bit-error rows are pass or fail, so a sampling window that shrinks
+       to a few ns shows nothing until a bit fails.
+     - The bit counter prints margin_ns, the least time from the sampling
+       edge of clk to the nearest ckin edge, and an own row holds it at
+       5 ns or more.
+     - rows demod_margin, ber_5m_margin and ber_2m5_margin at every corner;
+       counter tests with a known margin in both orders
+   * - DR-11
+     - unverified matching
+     - The limiter's offset moves every ckin edge and had no mismatch run.
+     - A short duty-cycle bench runs with 30 fixed-seed samples at every
+       corner in CI, and ber5m and ber2m5 run with 10 samples outside CI.
+     - ``duty`` rows with samples; ``make mismatch``
+
+3. Review of the changed plan
+=============================
+
+The changed plan (equal C2, five-bit preamble, capacitance on the ``iref``
+pin, margin row, frame end, the drawn block's corners) was reviewed once
+more by hand. The first finding was simulated on the first cut and held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 40 40 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-12
+     - breaks td_step_10m
+     - The ``iref`` pin must follow a vdd step, so 200 fF on it draws 20 fC
+       through the mirror's diode leg, which the ramp leg copies. A step at
+       the ramp's start moved Td10 by 3.00 to 3.22 %, and tdstep never
+       landed a step there.
+     - The ramp and bias legs take the mirror gate through an rhigh filter of
+       about 1 us with the bypass on the filtered side, and the resistor sits
+       over an NWell on vdd. tdstep lands steps at the ramp's start and in its
+       middle, both ways, on both ranges.
+     - ``tdstep`` (rows td_step_10m and td_step_5m) at every corner; every
+       bench puts 200 fF on ``iref``; ``powerup``
+   * - DR-13
+     - erodes sampling margin
+     - The duty rows came from the old Td extremes. After centring, a 0-bit
+       with a 43 % f0 duty at 10 MHz is read as 1 at slow, and a 1-bit with
+       a 54 % f1 duty at 2.5 MHz as 0 at fast.
+     - Duty bounds re-derived from the centred Td: f0 duty at 10 MHz at
+       least 48 %, f1 duty at 2.5 MHz at most 52.5 %.
+     - ``duty`` rows with 30 samples at every corner; margin rows
+   * - DR-14
+     - erodes Td margin
+     - The centring relation left out that the floating C2 path counts
+       twice. The ramp's route to the comparator was loaded only inside
+       fskd_delay, where the layout replaces wire loads, so the drawn block
+       would simulate about 2 ns short.
+     - 2 Td10 - Td5 = t_fix + (Cp + 2 Cf) VREF / IREF. The range switch is
+       placed beside C2 on a short strap, and a 20 fF ramp route load sits
+       in fskd_top and the timer fixture.
+     - ``td`` on the extracted delay element
+   * - DR-15
+     - case may not run
+     - A carrier that enters mid-bit on a rising half-wave may give no first
+       rising ckin edge, so demod starts aligned and passes without the
+       misaligned case.
+     - The carrier enters on a negative half-wave 50 ns before a mid-bit
+       edge of six idle 0-bits, and the counter fails when the first
+       preamble 1-bit gets a clock.
+     - ``demod`` at every corner; counter tests
+   * - DR-16
+     - row without figure
+     - A limiter bench with 10 and 5 MHz carriers only leaves the 2.5 MHz
+       duty row without a figure, and a carrier that starts at zero leaves
+       a decaying offset that is the same in every sample.
+     - The duty bench keeps the 2.5 MHz carrier and starts every carrier at
+       its positive peak.
+     - ``duty`` rows with samples
+
+4. Second review of the plan
+============================
+
+A second review of the plan worked three cases by hand against the plan and
+the specification. Each held for the plan, and each is handled as the table
+shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 40 40 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - frame lost after power-up
+     - With a four-bit preamble, a monoflop that idles on mid-bit edges of
+       0-bits is still busy when the first preamble 1-bit arrives, so the
+       word logic sees three 1-bits and does not lock.
+     - Every pattern has five 1-bits of preamble, and the word logic keeps
+       its four-bit lock rule. The datasheet states the five bits.
+     - ``demod`` with its misaligned start at every corner; the word logic's
+       testbench once it is built (pending)
+   * - R2-2
+     - second frame misframed
+     - The word logic had no end of frame, so a second pattern without a
+       reset between them is delivered shifted.
+     - The word logic delivers a fixed number of words a frame, then drops
+       ``locked`` and searches for the next preamble.
+     - not built yet: the word logic and its testbench with two frames in a
+       row (pending)
+   * - R2-3
+     - supply step misses td_step on chip
+     - The bench's ``iref`` sink had no capacitance, which hid the charge
+       that the pin draws on a vdd step.
+     - 200 fF from ``iref`` to vss in every bench, given in the datasheet
+       as the most allowed on the pin, and the gate filter of DR-12.
+     - ``tdstep`` at every corner

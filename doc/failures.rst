@@ -67,6 +67,21 @@ its fix. Figures are from schematic runs at the corner named.
    was lowered to 1.146 pF and 2.397 pF at tt (C*VREF/IREF of 114.6 and
    239.7 ns) so that Td stays centred in its windows.
 
+2.8 Charge of the iref pin reached the ramp
+   With 200 fF on ``iref`` and a step 2 ns into the ramp, Td10 moved by
+   2.68 % and Td5 by 2.14 % at tt (``tdstep``, mirror gate shared by all
+   legs). The pin follows vdd, and its 20 fC flows through the diode leg,
+   whose gate the ramp leg shared. The ramp and bias legs now take the
+   gate through an rhigh filter with the bypass cap on the filtered side.
+
+2.9 Filter resistor coupled the step into the ramp leg
+   With the filter resistor's body on vss, a longer resistor made the step
+   worse (1.03 % at 100 um, 1.18 % at 250 um, tt). The resistor's
+   capacitance to vss divides the vdd step on the filtered gate, and the
+   error lasts for the filter's time constant. The resistor now sits over an
+   NWell on vdd, which gave 0.86 % and 0.77 % at tt and 1.21 % and 0.96 % at
+   slow (10 and 5 MHz ranges).
+
 3. Limiter and Schmitt trigger
 ==============================
 

@@ -19,11 +19,18 @@ set tests [list \
     last_bit_unread [list -record $cases/no_trailing.rec]             0 "bit_errors = 1" \
     inverted_data   [list -record $cases/inverted.rec]                0 "bit_errors = 20" \
     first_good      [list -record $cases/powerup.rec -first-good 1]   0 "first_good_bit = 5" \
+    margin_known    [list -record $cases/perfect.rec]                 0 "margin_ns = 19.00" \
+    margin_before   [list -record $cases/margin_before.rec]           0 "margin_ns = 6.00" \
+    margin_after    [list -record $cases/margin_after.rec]            0 "margin_ns = 7.00" \
+    aligned_start   [list -record $cases/aligned_start.rec]           1 "did not start misaligned" \
     truncated       [list -record $cases/truncated.rec]               1 "before the count window closes" \
     missing_record  [list -record $cases/absent.rec]                  1 "cannot be read" \
-    garbled_record  [list -record $cases/garbled.rec]                 1 "line 4 is not three numbers" \
+    garbled_record  [list -record $cases/garbled.rec]                 1 "line 4 is not four numbers" \
     wrong_header    [list -record $cases/wrong_header.rec]            1 "does not start with the header" \
+    no_ckin         [list -record $cases/no_ckin.rec]                 1 "does not start with the header" \
+    flat_ckin       [list -record $cases/flat_ckin.rec]               1 "no counted bit has both" \
     no_pattern      [list -record $cases/perfect.rec -stimulus $cases/no_pattern.inc] 1 "has no 'pattern' line" \
+    no_idle         [list -record $cases/perfect.rec -stimulus $cases/no_idle.inc]    1 "has no 'idle' line" \
     no_supply       [list -record $cases/perfect.rec -vdd ""]         1 "no supply voltage" \
 ]
 

@@ -6,7 +6,7 @@
 set terminal pngcairo size 1000,700 font ",10" noenhanced
 set output out
 set multiplot layout 4,1 margins 0.08,0.97,0.08,0.96 spacing 0,0.02
-set xrange [0:5.3]
+set xrange [0:6.7]
 unset xtics
 set grid
 

@@ -6,6 +6,11 @@
 # A carrier bit advances the phase by one f1 cycle (1-bit) or two f0
 # cycles (0-bit), so the phase is piecewise linear with one corner a bit
 # and a behavioural sine of it gives a phase-continuous FSK carrier.
+#
+# Idle 0-bits ahead of the preamble make the monoflop start misaligned.
+# The phase holds at pi, where the carrier is 0 V, and starts to move a
+# quarter bit into the first idle bit, so the carrier enters on a negative
+# half-wave and its first rising edge is the mid-bit edge of that bit.
 
 proc prbs7 {count} {
     set state 0x7f
@@ -18,10 +23,16 @@ proc prbs7 {count} {
     return [join $bits ""]
 }
 
-proc write_stimulus {path name bit_ns start_ns pattern {preamble 4} {trailing 2}} {
-    set sent [string repeat 1 $preamble]$pattern[string repeat 1 $trailing]
-    set two_pi 6.283185307179586
-    set points [list 0 0 ${start_ns}n 0]
+proc write_stimulus {path name bit_ns start_ns pattern {preamble 5} {trailing 2} {idle 0}} {
+    set sent [string repeat 0 $idle][string repeat 1 $preamble]$pattern[string repeat 1 $trailing]
+    set pi 3.141592653589793
+    set two_pi [expr {2 * $pi}]
+    if {$idle > 0} {
+        set entry_ns [expr {$start_ns + $bit_ns / 4.0}]
+        set points [list 0 [format %.9g $pi] [format %gn $entry_ns] [format %.9g $pi]]
+    } else {
+        set points [list 0 0 ${start_ns}n 0]
+    }
     set phase 0.0
     set time $start_ns
     foreach bit [split $sent ""] {
@@ -39,6 +50,7 @@ proc write_stimulus {path name bit_ns start_ns pattern {preamble 4} {trailing 2}
     puts $out "* bit_ns    $bit_ns"
     puts $out "* start_ns  $start_ns"
     puts $out "* stop_ns   $stop_ns"
+    puts $out "* idle      $idle"
     puts $out "* preamble  $preamble"
     puts $out "* trailing  $trailing"
     puts $out "* pattern   $pattern"
@@ -68,7 +80,7 @@ if {[info script] eq $::argv0} {
     set prbs64 [prbs7 64]
     set prbs32 [prbs7 32]
 
-    write_stimulus $folder/demod.inc   demod   200 100 $demod
+    write_stimulus $folder/demod.inc   demod   200 100 $demod  5 2 6
     write_stimulus $folder/ber5m.inc   ber5m   200 100 $prbs64
     write_stimulus $folder/ber2m5.inc  ber2m5  400 100 $prbs64
     write_stimulus $folder/power.inc   power   200 100 $prbs32
