@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/fskd.toml
 CORNER  ?= tt
 
-.PHONY: all stim unit signoff test demo powerup sweep clean
+.PHONY: all stim unit signoff test demo powerup crossings mismatch clean FORCE
 
 all: test
 
@@ -44,6 +44,60 @@ demo:
 
 powerup:
 	$(SIGNOFF) sim $(CONFIG) powerup --corner $(CORNER)
+
+# ------------------------------------------------------------------
+# Crossings of the ranges and mismatch of the whole circuit
+# ------------------------------------------------------------------
+# Each run writes its log even when the bench misses or fails, so that
+# every result can be recorded.
+CROSSINGS  := fskd_crossings.toml
+CROSS_RUNS := limiter duty monoflop td tdstep demod
+
+crossings: $(foreach b,$(CROSS_RUNS),$(foreach x,slow_hot fast_low fast_cold ss_bcs ff_wcs,build/crossings/$(b).$(x).log))
+	@for log in build/crossings/*.log; do echo "== $$log"; grep -v '^Not a sign-off' $$log; done
+
+FORCE:
+
+build/crossings/%.slow_hot.log: FORCE
+	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner slow --at temp=85 --out build/crossings/$*.slow_hot > $@ 2>&1; echo "exit $$?" >> $@
+
+build/crossings/%.fast_low.log: FORCE
+	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner fast --at vdd=1.08 --out build/crossings/$*.fast_low > $@ 2>&1; echo "exit $$?" >> $@
+
+build/crossings/%.fast_cold.log: FORCE
+	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner fast --at temp=0 --out build/crossings/$*.fast_cold > $@ 2>&1; echo "exit $$?" >> $@
+
+build/crossings/%.ss_bcs.log: FORCE
+	@mkdir -p $(@D); $(SIGNOFF) sim crossings/$(CROSSINGS) $* --corner ss_bcs --out build/crossings/$*.ss_bcs > $@ 2>&1; echo "exit $$?" >> $@
+
+build/crossings/%.ff_wcs.log: FORCE
+	@mkdir -p $(@D); $(SIGNOFF) sim crossings/$(CROSSINGS) $* --corner ff_wcs --out build/crossings/$*.ff_wcs > $@ 2>&1; echo "exit $$?" >> $@
+
+mismatch:
+	@mkdir -p build/mismatch
+	@for bench in ber5m ber2m5; do for corner in slow fast; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 10 --out build/mismatch/$$bench.$$corner \
+	        > build/mismatch/$$bench.$$corner.log 2>&1; echo "exit $$?" >> build/mismatch/$$bench.$$corner.log; \
+	    tail -n 3 build/mismatch/$$bench.$$corner.log; done; done
+
+# ------------------------------------------------------------------
+# Drawn delay element and the own rule measure
+# ------------------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout rules
+
+layout:
+	@mkdir -p build/gds
+	@rm -f build/gds/fskd_delay.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fskd_delay.tcl > build/gds/fskd_delay.magic.log 2>&1
+	@test -s build/gds/fskd_delay.gds || { tail -n 20 build/gds/fskd_delay.magic.log; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py build/gds/fskd_delay.gds
+	klayout -zz -r layout/plot.py -rd gds=build/gds/fskd_delay.gds -rd png=doc/fskd_delay_layout.png
+
+rules:
+	$(PYTHON_EXE) tools/rules.py build/gds/fskd_delay.gds
 
 clean:
 	rm -rf build spec

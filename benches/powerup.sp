@@ -15,7 +15,7 @@ iref    iref   0  pwl(0 0 100n 0 200n 4u)
 vrange  range_5m 0  0
 
 .save v(clk) v(data) v(xdut.ckin)
-.tran 0.5n 6800n 0 0.1n uic
+.tran 0.5n 13300n 0 0.1n uic
 
 .control
 run

@@ -40,24 +40,18 @@ XMS   bot   range_5m vss vss sg13_lv_nmos w=2u   l=0.13u  $ beside the C2 array,
 * ------------------------------------------------------------------
 * C1 and C2, equal arrays of five units
 * ------------------------------------------------------------------
+* C2 has its top plate on bot and its Metal5 bottom plate on ramp. The bottom
+* plate carries most of a unit's capacitance to vss, and on bot that would
+* count twice in Td10 but not at all in Td5.
 XC1a  ramp  vss   cap_cmim w=12.07u l=12.07u              $ 220 fF unit, centres both Td windows
 XC1b  ramp  vss   cap_cmim w=12.07u l=12.07u
 XC1c  ramp  vss   cap_cmim w=12.07u l=12.07u
 XC1d  ramp  vss   cap_cmim w=12.07u l=12.07u
 XC1e  ramp  vss   cap_cmim w=12.07u l=12.07u
-XC2a  ramp  bot   cap_cmim w=12.07u l=12.07u
-XC2b  ramp  bot   cap_cmim w=12.07u l=12.07u
-XC2c  ramp  bot   cap_cmim w=12.07u l=12.07u
-XC2d  ramp  bot   cap_cmim w=12.07u l=12.07u
-XC2e  ramp  bot   cap_cmim w=12.07u l=12.07u
-
-* ------------------------------------------------------------------
-* Wire loads inside the block
-* ------------------------------------------------------------------
-XCW1  ramp  vss   cparasitic c=10f
-XCW2  bot   vss   cparasitic c=3f
-XCW3  gate  vss   cparasitic c=5f
-XCW4  gatef vss   cparasitic c=5f
-XCW5  iref  vss   cparasitic c=5f
+XC2a  bot   ramp  cap_cmim w=12.07u l=12.07u
+XC2b  bot   ramp  cap_cmim w=12.07u l=12.07u
+XC2c  bot   ramp  cap_cmim w=12.07u l=12.07u
+XC2d  bot   ramp  cap_cmim w=12.07u l=12.07u
+XC2e  bot   ramp  cap_cmim w=12.07u l=12.07u
 
 .ends fskd_delay

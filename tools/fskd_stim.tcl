@@ -84,5 +84,5 @@ if {[info script] eq $::argv0} {
     write_stimulus $folder/ber5m.inc   ber5m   200 100 $prbs64
     write_stimulus $folder/ber2m5.inc  ber2m5  400 100 $prbs64
     write_stimulus $folder/power.inc   power   200 100 $prbs32
-    write_stimulus $folder/powerup.inc powerup 200 0   $prbs32 0 2
+    write_stimulus $folder/powerup.inc powerup 200 0   $prbs64 0 2
 }

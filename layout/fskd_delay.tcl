@@ -1,0 +1,401 @@
+# ------------------------------------------------------------------
+# fskd_delay.tcl  Magic layout of the delay element
+# ------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/fskd_delay.tcl
+
+# ------------------------------------------------------------------
+# Device sizes (um), as in the schematic
+# ------------------------------------------------------------------
+set unit_w      12.07       ;# C1 and C2 unit, w = l
+set xcc_w       20.0
+set xcg_w       30.0
+set mirror_w    40.0
+set mirror_l    4.0
+set cascode_w   6.0
+set cascode_l   0.5
+set switch_w    2.0
+set switch_l    0.13
+set xrc_w       0.5
+set xrc_l       80.0
+set xrf_w       0.5
+set xrf_l       100.0
+
+set out [expr {[info exists env(FSKD_GDS)] ? $env(FSKD_GDS) : "build/gds/fskd_delay.gds"}]
+
+drc off
+snap internal
+load fskd_delay -silent
+box values 0 0 0 0
+
+# ------------------------------------------------------------------
+# Drawing helpers, all in um
+# ------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.5}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.5}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Via stack between two metals (1 to 7), with pads large enough for the area rules.
+proc stack {x y from to} {
+    set metals {{} m1 m2 m3 m4 m5 m6 m7}
+    for {set level $from} {$level < $to} {incr level} {
+        switch $level {
+            5       { square m5 $x $y 1.0;  square m6 $x $y 2.0;  square via5 $x $y 0.9 }
+            6       { square m6 $x $y 2.0;  square m7 $x $y 2.2;  square via6 $x $y 2.0 }
+            default {
+                square [lindex $metals $level] $x $y 0.5
+                square [lindex $metals [expr {$level + 1}]] $x $y 0.5
+                square via$level $x $y 0.3
+            }
+        }
+    }
+}
+
+proc place {cell x y {name {}}} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    if {$name ne {}} { identify $name }
+}
+
+proc pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# Via2 on a switch's narrow drain strip, where a full pad would crowd the source
+# Metal2 over a switch's unused bottom gate contact, for the area rule
+proc gate_patch {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 1.9}] [expr {$x + 0.15}] [expr {$y - 1.075}]
+}
+
+proc drain_via {x y to} {
+    square via2 $x $y 0.3
+    square m3 $x $y 0.5
+    if {$to == 4} { square via3 $x $y 0.3 }
+}
+
+# ------------------------------------------------------------------
+# Device cells from the kit's generators
+# ------------------------------------------------------------------
+set half_mirror  [expr {$mirror_w / 2.0}]
+set half_cascode [expr {$cascode_w / 2.0}]
+
+set cell_mirror  [magic::gencell_makecell sg13g2::sg13_lv_pmos w $half_mirror l $mirror_l nf 1 m 1 topc 1 botc 0]
+set cell_cascode [magic::gencell_makecell sg13g2::sg13_lv_pmos w $half_cascode l $cascode_l nf 1 m 1 topc 0 botc 1]
+set cell_switch  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $switch_w l $switch_l nf 1 m 1 guard 1]
+set cell_unit    [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $unit_w]
+set cell_xcc     [magic::gencell_makecell sg13g2::cap_cmim w $xcc_w l $xcc_w]
+set cell_xcg     [magic::gencell_makecell sg13g2::cap_cmim w $xcg_w l $xcg_w]
+set cell_xrc     [magic::gencell_makecell sg13g2::rppd w $xrc_w l $xrc_l bar 0]
+set cell_xrf     [magic::gencell_makecell sg13g2::rhigh w $xrf_w l $xrf_l bar 0 n_guard 1]
+load fskd_delay
+
+# ------------------------------------------------------------------
+# C1 and C2 array inside a ring of dummy units
+# ------------------------------------------------------------------
+# Core rows in ABBA order, A = C1 (ramp to vss), B = C2 (ramp to bot).
+# Top plates are TopMetal1, bottom plates Metal5.
+set plate  [expr {$unit_w / 2.0 + 0.6}]
+set top    [expr {$unit_w / 2.0 - 0.4}]
+set pitch  [expr {2.0 * $plate + 0.6}]
+set order  {{} {B A A B B} {A B B A A} {}}
+
+for {set row 0} {$row < 4} {incr row} {
+    for {set col 0} {$col < 7} {incr col} {
+        set kind D
+        if {$row >= 1 && $row <= 2 && $col >= 1 && $col <= 5} {
+            set kind [lindex $order $row [expr {$col - 1}]]
+        }
+        set unit($row,$col) $kind
+        place $cell_unit [expr {$col * $pitch}] [expr {$row * $pitch}] XC$kind${row}_$col
+    }
+}
+set array_right [expr {6 * $pitch + $plate}]
+set array_top   [expr {3 * $pitch + $plate}]
+
+proc net_of {kind plate_side} {
+    if {$plate_side eq "top"} { return [expr {$kind eq "D" ? "vss" : "ramp"}] }
+    return [expr {$kind eq "B" ? "bot" : "vss"}]
+}
+
+# Bridges between neighbours on one net: TopMetal1 for the top plates, Metal5 for the bottom plates
+for {set row 0} {$row < 4} {incr row} {
+    for {set col 0} {$col < 7} {incr col} {
+        set x [expr {$col * $pitch}]
+        set y [expr {$row * $pitch}]
+        foreach {drow dcol} {0 1 1 0} {
+            set row2 [expr {$row + $drow}]
+            set col2 [expr {$col + $dcol}]
+            if {$row2 > 3 || $col2 > 6} continue
+            set x2 [expr {$col2 * $pitch}]
+            set y2 [expr {$row2 * $pitch}]
+            if {[net_of $unit($row,$col) top] eq [net_of $unit($row2,$col2) top]} {
+                if {$drow} { vwire m6 $x $y $y2 3.0 } else { hwire m6 $y $x $x2 3.0 }
+            }
+            if {[net_of $unit($row,$col) bottom] eq [net_of $unit($row2,$col2) bottom]} {
+                if {$drow} { vwire m5 $x $y $y2 4.0 } else { hwire m5 $y $x $x2 4.0 }
+            }
+        }
+    }
+}
+
+# bot runs on Metal4 under row 1 to the range switch beside the array
+set bot_y $pitch
+hwire m4 $bot_y $pitch [expr {$array_right + 2.5}] 0.3
+vwire m4 [expr {2 * $pitch}] $pitch [expr {2 * $pitch}] 0.3
+foreach {row col} {1 1  1 4  1 5  2 2} {
+    square via4 [expr {$col * $pitch}] [expr {$row * $pitch}] 0.3
+}
+
+# ------------------------------------------------------------------
+# Range switch XMS beside the C2 array
+# ------------------------------------------------------------------
+set xms_x [expr {$array_right + 2.65}]
+place $cell_switch $xms_x $bot_y XMS
+gate_patch $xms_x $bot_y
+set drain_x [expr {$xms_x - 0.255}]
+drain_via $drain_x $bot_y 4
+rect m1 [expr {$xms_x + 0.3}] [expr {$bot_y - 0.4}] [expr {$xms_x + 0.8}] [expr {$bot_y + 0.4}]
+vwire m2 $xms_x [expr {$bot_y + 1.3}] [expr {$bot_y + 3.0}] 0.3
+pin range_5m m2 $xms_x [expr {$bot_y + 3.0}]
+
+# vss from the array's dummy ring down to the switch's guard ring
+set vss_y [expr {$plate - 1.5}]
+hwire m5 $vss_y [expr {$array_right - 1.0}] [expr {$xms_x + 0.5}] 1.0
+stack $xms_x $vss_y 1 5
+vwire m1 $xms_x $vss_y [expr {$bot_y - 1.75}] 0.4
+
+# ------------------------------------------------------------------
+# Mirror rows
+# ------------------------------------------------------------------
+# Mirror row D A B C C B A D (XM1, XM2, XM3), cascodes in the same order
+# beneath it, each leg split in two halves. Each cascode source lies
+# under its mirror drain so that one Metal2 strip joins them, and a
+# channel track joins the two halves of a leg.
+set legs    {D A B C C B A D}
+set row_x   20.0
+set column  6.0
+set casc_y  [expr {$array_top + 14.0}]
+set track   [expr {$casc_y + $half_cascode / 2.0 + 0.065 + 0.75}]
+set tracks  [dict create]
+foreach net {ibias ramp gate src3 src2 src1 vdd} {
+    dict set tracks $net $track
+    set track [expr {$track + 1.0}]
+}
+set mirr_y  [expr {[dict get $tracks vdd] + 0.6 + $half_mirror / 2.0 + 0.065}]
+set gate_y  [expr {$mirr_y + $half_mirror / 2.0 + 1.5}]
+set gatef_y [expr {$gate_y + 1.0}]
+set tie_top [expr {$gatef_y + 1.5}]
+set iref_y  [expr {$casc_y - $half_cascode / 2.0 - 1.5}]
+set tie_bot [expr {$iref_y - 1.5}]
+set left    [expr {$row_x - 4.6}]
+set right   [expr {$row_x + 7 * $column + 3.2}]
+set sd_m    [expr {$mirror_l / 2.0 + 0.19}]
+set sd_c    [expr {$cascode_l / 2.0 + 0.19}]
+set mirr_sd_bot [expr {$mirr_y - 0.095 - $half_mirror / 2.0 + 0.03}]
+set casc_sd_top [expr {$casc_y + 0.095 + $half_cascode / 2.0 - 0.03}]
+
+rect nwell [expr {$left - 0.9}] [expr {$tie_bot - 0.9}] [expr {$right + 0.9}] [expr {$tie_top + 0.9}]
+foreach y [list $tie_bot $tie_top] {
+    rect nsd [expr {$left - 0.4}] [expr {$y - 0.5}] [expr {$right + 0.4}] [expr {$y + 0.5}]
+    rect nsc [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
+    hwire m1 $y [expr {$left - 0.2}] [expr {$right + 0.2}] 0.8
+}
+
+set names {D 1 2 3 3 2 1 D}
+set halves {D a a a b b b D}
+for {set i 0} {$i < 8} {incr i} {
+    set leg [lindex $legs $i]
+    set xm  [expr {$row_x + $i * $column}]
+    set xc  [expr {$xm - $sd_m - $sd_c}]
+    set tag [lindex $names $i][lindex $halves $i]
+    if {$leg eq "D"} {
+        place $cell_mirror  $xm $mirr_y XMDUM$i
+        place $cell_cascode $xc $casc_y XMCDUM$i
+    } else {
+        place $cell_mirror  $xm $mirr_y XM$tag
+        place $cell_cascode $xc $casc_y XMC$tag
+    }
+
+    # mirror source to vdd, drain down to the cascode source
+    vwire m2 [expr {$xm + $sd_m}] $mirr_sd_bot [dict get $tracks vdd] 0.2
+    square via2 [expr {$xm + $sd_m}] [dict get $tracks vdd] 0.3
+    vwire m2 [expr {$xm - $sd_m}] $mirr_sd_bot $casc_sd_top 0.2
+    if {$leg ne "D"} {
+        square via2 [expr {$xm - $sd_m}] [dict get $tracks src[lindex $names $i]] 0.3
+    }
+
+    set drain_net [dict get {D vdd A gate B ramp C ibias} $leg]
+    vwire m2 [expr {$xc - $sd_c}] $casc_sd_top [dict get $tracks $drain_net] 0.2
+    square via2 [expr {$xc - $sd_c}] [dict get $tracks $drain_net] 0.3
+    if {$leg eq "D"} {
+        square via2 [expr {$xm - $sd_m}] [dict get $tracks vdd] 0.3
+        vwire m1 $xm [expr {$mirr_y + $half_mirror / 2.0}] $tie_top 0.6
+        vwire m1 $xc [expr {$casc_y - $half_cascode / 2.0 - 0.3}] $tie_bot 0.4
+        vwire m2 $xc [expr {$casc_y - $half_cascode / 2.0 - 0.2}] [expr {$casc_y - $half_cascode / 2.0 - 0.8}] 0.3
+        continue
+    }
+
+    # gates: XM1 to gate, XM2 and XM3 to gatef, cascodes to iref
+    set bus [expr {$leg eq "A" ? $gate_y : $gatef_y}]
+    vwire m2 $xm [expr {$mirr_y + $half_mirror / 2.0}] $bus 0.3
+    square via2 $xm $bus 0.3
+    vwire m2 $xc [expr {$casc_y - $half_cascode / 2.0 - 0.2}] $iref_y 0.3
+    square via2 $xc $iref_y 0.3
+}
+
+# channel tracks, gate buses and the iref bus
+set track_left  [expr {$row_x - 4.0}]
+set track_right [expr {$right - 0.4}]
+dict for {net y} $tracks {
+    hwire m3 $y $track_left $track_right
+}
+hwire m3 $iref_y $track_left $track_right
+hwire m3 $gate_y $track_left $track_right
+hwire m3 $gatef_y $track_left $track_right
+
+# vdd strap at the row's left end
+vwire m2 $left $tie_bot $tie_top 0.5
+foreach y [list $tie_bot $tie_top] { square via1 $left $y 0.3 }
+square via2 $left [dict get $tracks vdd] 0.3
+hwire m3 [dict get $tracks vdd] $left $track_left
+
+# ------------------------------------------------------------------
+# Ramp: TopMetal2 up from the core between columns 2 and 3
+# ------------------------------------------------------------------
+set ramp_x [expr {2.5 * $pitch}]
+set ramp_y [dict get $tracks ramp]
+square via6 $ramp_x [expr {2 * $pitch}] 2.0
+vwire m7 $ramp_x [expr {2 * $pitch}] $ramp_y 2.2
+stack $ramp_x $ramp_y 3 7
+
+# ------------------------------------------------------------------
+# Reset switch XMR left of the cascode row
+# ------------------------------------------------------------------
+set xmr_x [expr {$left - 4.0}]
+place $cell_switch $xmr_x $ramp_y XMR
+gate_patch $xmr_x $ramp_y
+hwire m3 $ramp_y [expr {$xmr_x - 0.255}] $track_left
+drain_via [expr {$xmr_x - 0.255}] $ramp_y 3
+rect m1 [expr {$xmr_x + 0.3}] [expr {$ramp_y - 0.4}] [expr {$xmr_x + 0.8}] [expr {$ramp_y + 0.4}]
+vwire m2 $xmr_x [expr {$ramp_y + 1.3}] [expr {$ramp_y + 3.0}] 0.3
+pin rst m2 $xmr_x [expr {$ramp_y + 3.0}]
+
+# vss: dummy tops and bottoms joined at the array's top left corner, then to XMR's ring
+set corner_y [expr {$array_top + 3.0}]
+vwire m5 0 [expr {$array_top - 1.0}] $corner_y 2.0
+vwire m6 0 [expr {3 * $pitch + $top - 1.0}] $corner_y 2.0
+stack 0 $corner_y 1 6
+vwire m1 0 $corner_y $ramp_y 0.6
+hwire m1 $ramp_y 0 [expr {$xmr_x - 1.1}] 0.6
+pin vss m1 0 [expr {$corner_y + 2.0}]
+
+# ------------------------------------------------------------------
+# XCG, XCC and the resistors right of the array
+# ------------------------------------------------------------------
+set xcg_plate [expr {$xcg_w / 2.0 + 0.6}]
+set xcc_plate [expr {$xcc_w / 2.0 + 0.6}]
+set caps_x    [expr {$xms_x + 3.5}]
+set xcg_x     [expr {$caps_x + $xcg_plate}]
+set xcg_y     [expr {-$plate + $xcg_plate}]
+set xcc_x     [expr {$caps_x + $xcc_plate}]
+set xcc_y     [expr {$xcg_y + $xcg_plate + 1.0 + $xcc_plate}]
+place $cell_xcg $xcg_x $xcg_y XCG
+place $cell_xcc $xcc_x $xcc_y XCC
+
+set gatef_x [expr {$caps_x + 2 * $xcg_plate + 2.0}]
+set iref_x  [expr {$gatef_x + 2.0}]
+set xrc_x   [expr {$iref_x + 2.5}]
+set xrf_x   [expr {$xrc_x + 5.0}]
+set xrc_y   [expr {$gate_y - $xrc_l / 2.0 - 0.28}]
+set xrf_y   [expr {$gate_y - $xrf_l / 2.0 - 0.28}]
+place $cell_xrc $xrc_x $xrc_y XRC
+place $cell_xrf $xrf_x $xrf_y XRF
+
+# gate: channel track to the gate bus, and both resistors' top ends
+set gate_x [expr {$right + 3.0}]
+hwire m3 [dict get $tracks gate] $track_right $gate_x
+stack $gate_x [dict get $tracks gate] 3 4
+vwire m4 $gate_x [dict get $tracks gate] $gate_y
+stack $gate_x $gate_y 3 4
+hwire m3 $gate_y $track_right $xrf_x
+stack $xrc_x $gate_y 2 3
+stack $xrf_x $gate_y 2 3
+
+# gatef: XRF's bottom end, XCG's top plate and the gatef bus
+# The strap from XRF's bottom end runs below XRC and the vss strap, so that
+# it stays clear of both whatever length XRF has.
+set xrf_bottom [expr {$xrf_y - $xrf_l / 2.0 - 0.28}]
+set strap_y    [expr {min($xrf_bottom, $vss_y) - 1.5}]
+vwire m2 $xrf_x $strap_y $xrf_bottom 0.36
+hwire m2 $strap_y $gatef_x $xrf_x 0.36
+stack $gatef_x $strap_y 2 4
+set tab_y [expr {$xcg_y - $xcg_plate + 4.0}]
+vwire m4 $gatef_x [expr {min($strap_y, $tab_y)}] $gatef_y
+hwire m6 $tab_y [expr {$xcg_x + $xcg_w / 2.0 - 2.0}] $gatef_x 2.0
+stack $gatef_x $tab_y 4 6
+hwire m3 $gatef_y $track_right $gatef_x
+stack $gatef_x $gatef_y 3 4
+
+# iref: XRC's bottom end, XCC's top plate and the cascode gates
+set xrc_bottom [expr {$xrc_y - $xrc_l / 2.0 - 0.28}]
+hwire m2 $xrc_bottom $iref_x $xrc_x 0.36
+stack $iref_x $xrc_bottom 2 4
+vwire m4 $iref_x $xrc_bottom $iref_y
+hwire m6 $xcc_y [expr {$xcc_x + $xcc_w / 2.0 - 2.0}] $iref_x 2.0
+stack $iref_x $xcc_y 4 6
+hwire m3 $iref_y $track_right $iref_x
+stack $iref_x $iref_y 3 4
+pin iref m4 $iref_x [expr {$iref_y - 3.0}]
+
+# vdd: top tie strip to XRF's well ring and the bottom plates of XCC and XCG
+hwire m2 $tie_top $left [expr {$xrf_x + 0.7}] 0.8
+for {set x [expr {$left + 3.0}]} {$x < $right} {set x [expr {$x + 6.0}]} {
+    square via1 $x $tie_top 0.3
+}
+set ring_top [expr {$xrf_y + $xrf_l / 2.0 + 1.035}]
+vwire m2 [expr {$xrf_x + 0.7}] $ring_top $tie_top 0.4
+square via1 [expr {$xrf_x + 0.7}] $ring_top 0.3
+set vdd_x [expr {$caps_x + 4.0}]
+vwire m5 $vdd_x [expr {$xcc_y + $xcc_plate - 1.0}] $tie_top 1.0
+vwire m5 $vdd_x [expr {$xcg_y + $xcg_plate - 1.0}] [expr {$xcc_y - $xcc_plate + 1.0}] 2.0
+stack $vdd_x $tie_top 2 5
+pin vdd m2 $left [expr {$tie_top + 0.2}]
+
+# vss to XRC's substrate ring
+set xrc_ring [expr {$xrc_y - $xrc_l / 2.0 - 0.99}]
+hwire m3 $vss_y $xms_x [expr {$xrc_x + 0.6}]
+stack [expr {$xrc_x + 0.6}] $vss_y 2 3
+vwire m2 [expr {$xrc_x + 0.6}] $vss_y $xrc_ring 0.3
+square via1 [expr {$xrc_x + 0.6}] $xrc_ring 0.3
+
+# labels of the remaining ports
+pin ramp  m3 [expr {$track_left + 0.5}] $ramp_y
+pin ibias m3 [expr {$track_left + 0.5}] [dict get $tracks ibias]
+
+# ------------------------------------------------------------------
+# Write
+# ------------------------------------------------------------------
+select top cell
+puts "fskd_delay bbox (um): [box values]"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
