@@ -11,8 +11,8 @@ XMTc  tail  vbp   vdd   vdd  sg13_lv_pmos w=4u   l=2u
 * input pair and mirror
 * The pair sits in its own well tied to tail, so a vdd step does not couple through the
 * well into the ramp and vref.
-XM1   o1n   inp   tail  tail sg13_lv_pmos w=10u  l=1u     $ moderate inversion, about 1 mV sigma
-XM2   o1    inn   tail  tail sg13_lv_pmos w=10u  l=1u
+XM1   o1n   inp   tail  tail sg13_lv_pmos w=5u   l=1u     $ 35 fF less on the ramp than 10u, Td sigma 0.65 %
+XM2   o1    inn   tail  tail sg13_lv_pmos w=5u   l=1u
 XM3   o1n   o1n   vss   vss  sg13_lv_nmos w=2u   l=4u     $ low gm/I: small offset share
 XM4   o1    o1n   vss   vss  sg13_lv_nmos w=2u   l=4u
 
