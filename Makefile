@@ -5,6 +5,7 @@ SHELL   := /bin/bash
 SIGNOFF ?= signoff
 CONFIG  := signoff/fskd.toml
 CORNER  ?= tt
+PYTHON_EXE ?= python3
 
 .PHONY: all stim unit signoff test demo powerup crossings mismatch clean FORCE
 
@@ -24,15 +25,21 @@ unit:
 	tclsh tests/run_tests.tcl
 
 signoff:
+	$(SIGNOFF) run signoff/fskd_delay.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test:
 	@mkdir -p build
+	@$(MAKE) --no-print-directory layout > build/layout.log 2>&1; echo $$? > build/layout.status; tail -n 3 build/layout.log
+	@$(PYTHON_EXE) tools/rules.py build/gds/fskd_delay.gds > build/rules.log 2>&1; echo $$? > build/rules.status; cat build/rules.log
 	@tclsh tests/run_tests.tcl > build/unit.log 2>&1; echo $$? > build/unit.status; cat build/unit.log
+	@$(SIGNOFF) run signoff/fskd_delay.toml; echo $$? > build/signoff_delay.status
 	@$(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status
 	@echo "Pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
+	@for step in layout rules unit signoff_delay signoff; do \
+	    test "$$(cat build/$$step.status)" = 0 || echo "failed: $$step"; done
 	@tail -n 1 build/unit.log
-	@test "$$(cat build/unit.status)" = 0 && test "$$(cat build/signoff.status)" = 0
+	@for step in layout rules unit signoff_delay signoff; do test "$$(cat build/$$step.status)" = 0 || exit 1; done
 
 # ------------------------------------------------------------------
 # Runs outside CI
@@ -84,7 +91,6 @@ mismatch:
 # Drawn delay element and the own rule measure
 # ------------------------------------------------------------------
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 
 .PHONY: layout rules
 

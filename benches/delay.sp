@@ -31,7 +31,7 @@ xmbias   ibias ibias 0 0  sg13_lv_nmos w=2u l=2u
 
 * route to the comparator and one PMOS input of its pair, at half its tail current
 xwramp   ramp  0 cparasitic c=20f
-xmin     0 ramp tail tail  sg13_lv_pmos w=10u l=1u
+xmin     0 ramp tail tail  sg13_lv_pmos w=5u l=1u
 itail    vdd   tail  dc 6u
 
 .save v(ramp) v(rst) v(vdd)

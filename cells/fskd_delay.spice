@@ -43,15 +43,15 @@ XMS   bot   range_5m vss vss sg13_lv_nmos w=2u   l=0.13u  $ beside the C2 array,
 * C2 has its top plate on bot and its Metal5 bottom plate on ramp. The bottom
 * plate carries most of a unit's capacitance to vss, and on bot that would
 * count twice in Td10 but not at all in Td5.
-XC1a  ramp  vss   cap_cmim w=12.07u l=12.07u              $ 220 fF unit, centres both Td windows
-XC1b  ramp  vss   cap_cmim w=12.07u l=12.07u
-XC1c  ramp  vss   cap_cmim w=12.07u l=12.07u
-XC1d  ramp  vss   cap_cmim w=12.07u l=12.07u
-XC1e  ramp  vss   cap_cmim w=12.07u l=12.07u
-XC2a  bot   ramp  cap_cmim w=12.07u l=12.07u
-XC2b  bot   ramp  cap_cmim w=12.07u l=12.07u
-XC2c  bot   ramp  cap_cmim w=12.07u l=12.07u
-XC2d  bot   ramp  cap_cmim w=12.07u l=12.07u
-XC2e  bot   ramp  cap_cmim w=12.07u l=12.07u
+XC1a  ramp  vss   cap_cmim w=12.11u l=12.11u              $ 222 fF unit, centres both Td windows
+XC1b  ramp  vss   cap_cmim w=12.11u l=12.11u
+XC1c  ramp  vss   cap_cmim w=12.11u l=12.11u
+XC1d  ramp  vss   cap_cmim w=12.11u l=12.11u
+XC1e  ramp  vss   cap_cmim w=12.11u l=12.11u
+XC2a  bot   ramp  cap_cmim w=12.11u l=12.11u
+XC2b  bot   ramp  cap_cmim w=12.11u l=12.11u
+XC2c  bot   ramp  cap_cmim w=12.11u l=12.11u
+XC2d  bot   ramp  cap_cmim w=12.11u l=12.11u
+XC2e  bot   ramp  cap_cmim w=12.11u l=12.11u
 
 .ends fskd_delay

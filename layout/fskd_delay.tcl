@@ -6,7 +6,7 @@
 # ------------------------------------------------------------------
 # Device sizes (um), as in the schematic
 # ------------------------------------------------------------------
-set unit_w      12.07       ;# C1 and C2 unit, w = l
+set unit_w      12.11       ;# C1 and C2 unit, w = l
 set xcc_w       20.0
 set xcg_w       30.0
 set mirror_w    40.0
@@ -111,12 +111,35 @@ load fskd_delay
 # ------------------------------------------------------------------
 # C1 and C2 array inside a ring of dummy units
 # ------------------------------------------------------------------
-# Core rows in ABBA order, A = C1 (ramp to vss), B = C2 (ramp to bot).
-# Top plates are TopMetal1, bottom plates Metal5.
-set plate  [expr {$unit_w / 2.0 + 0.6}]
-set top    [expr {$unit_w / 2.0 - 0.4}]
-set pitch  [expr {2.0 * $plate + 0.6}]
-set order  {{} {B A A B B} {A B B A A} {}}
+# Core rows in ABBA order. A = C1, top plate on ramp and bottom plate on vss.
+# B = C2, top plate on bot and bottom plate on ramp. Top plates are TopMetal1,
+# bottom plates Metal5.
+# The plates stand 4 um apart instead of 0.6 um, because at the minimum space
+# the C2 bottom plates couple strongly to the C1 bottom plates and dummies on
+# vss. A wider gap gains nothing, as the fringe to the substrate takes over.
+set plate      [expr {$unit_w / 2.0 + 0.6}]
+set top        [expr {$unit_w / 2.0 - 0.2}]
+set gap        4.0
+set ring_gap   4.0
+set pitch      [expr {2.0 * $plate + $gap}]
+set ring_pitch [expr {2.0 * $plate + $ring_gap}]
+set order      {{} {B A A B B} {A B B A A} {}}
+
+proc unit_x {col} {
+    global pitch ring_pitch
+    if {$col == 0} { return 0.0 }
+    set x [expr {$ring_pitch + ($col - 1) * $pitch}]
+    if {$col == 6} { set x [expr {$x - $pitch + $ring_pitch}] }
+    return $x
+}
+
+proc unit_y {row} {
+    global pitch ring_pitch
+    if {$row == 0} { return 0.0 }
+    set y [expr {$ring_pitch + ($row - 1) * $pitch}]
+    if {$row == 3} { set y [expr {$y - $pitch + $ring_pitch}] }
+    return $y
+}
 
 for {set row 0} {$row < 4} {incr row} {
     for {set col 0} {$col < 7} {incr col} {
@@ -125,63 +148,118 @@ for {set row 0} {$row < 4} {incr row} {
             set kind [lindex $order $row [expr {$col - 1}]]
         }
         set unit($row,$col) $kind
-        place $cell_unit [expr {$col * $pitch}] [expr {$row * $pitch}] XC$kind${row}_$col
+        place $cell_unit [unit_x $col] [unit_y $row] XC$kind${row}_$col
     }
 }
-set array_right [expr {6 * $pitch + $plate}]
-set array_top   [expr {3 * $pitch + $plate}]
+set array_right [expr {[unit_x 6] + $plate}]
+set array_top   [expr {[unit_y 3] + $plate}]
 
 proc net_of {kind plate_side} {
-    if {$plate_side eq "top"} { return [expr {$kind eq "D" ? "vss" : "ramp"}] }
-    return [expr {$kind eq "B" ? "bot" : "vss"}]
+    if {$plate_side eq "top"} { return [dict get {A ramp B bot D vss} $kind] }
+    return [dict get {A vss B ramp D vss} $kind]
 }
 
 # Bridges between neighbours on one net: TopMetal1 for the top plates, Metal5 for the bottom plates
+# Each C1 bottom plate reaches vss through one narrow bridge to a dummy, so
+# that little vss metal lies under the C1 top plates' fringe and no vss bridge
+# under a ramp one. The dummy ring stays open where ramp leaves the array.
+set open_pairs {3,2-3,3  2,1-3,1  2,5-2,6}
 for {set row 0} {$row < 4} {incr row} {
     for {set col 0} {$col < 7} {incr col} {
-        set x [expr {$col * $pitch}]
-        set y [expr {$row * $pitch}]
         foreach {drow dcol} {0 1 1 0} {
             set row2 [expr {$row + $drow}]
             set col2 [expr {$col + $dcol}]
             if {$row2 > 3 || $col2 > 6} continue
-            set x2 [expr {$col2 * $pitch}]
-            set y2 [expr {$row2 * $pitch}]
-            if {[net_of $unit($row,$col) top] eq [net_of $unit($row2,$col2) top]} {
+            if {"$row,$col-$row2,$col2" in $open_pairs} continue
+            set kind  $unit($row,$col)
+            set kind2 $unit($row2,$col2)
+            set x  [unit_x $col]
+            set y  [unit_y $row]
+            set x2 [unit_x $col2]
+            set y2 [unit_y $row2]
+            if {[net_of $kind top] eq [net_of $kind2 top]} {
                 if {$drow} { vwire m6 $x $y $y2 3.0 } else { hwire m6 $y $x $x2 3.0 }
             }
-            if {[net_of $unit($row,$col) bottom] eq [net_of $unit($row2,$col2) bottom]} {
-                if {$drow} { vwire m5 $x $y $y2 4.0 } else { hwire m5 $y $x $x2 4.0 }
+            if {[net_of $kind bottom] eq [net_of $kind2 bottom] && "$kind$kind2" ne "AA"} {
+                set width [expr {"A" in [list $kind $kind2] ? 1.0 : 4.0}]
+                if {$drow} { vwire m5 $x $y $y2 $width } else { hwire m5 $y $x $x2 $width }
             }
         }
     }
 }
 
-# bot runs on Metal4 under row 1 to the range switch beside the array
-set bot_y $pitch
-hwire m4 $bot_y $pitch [expr {$array_right + 2.5}] 0.3
-vwire m4 [expr {2 * $pitch}] $pitch [expr {2 * $pitch}] 0.3
-foreach {row col} {1 1  1 4  1 5  2 2} {
-    square via4 [expr {$col * $pitch}] [expr {$row * $pitch}] 0.3
+# C1 top plate to a neighbouring C2 bottom plate, with the TopVia1 as far from
+# the C1 bottom plate as the TopMetal1 space to the C2 top plate allows
+proc ramp_join {row col row2 col2} {
+    global plate top gap
+    set dx  [expr {$col2 - $col}]
+    set dy  [expr {$row2 - $row}]
+    set x   [unit_x $col]
+    set y   [unit_y $row]
+    set via [expr {$plate + $gap - 1.84}]
+    set far [expr {$plate + $gap + 0.5}]
+    set vx  [expr {$x + $dx * $via}]
+    set vy  [expr {$y + $dy * $via}]
+    if {$dx} {
+        hwire m6 $vy [expr {$x + $dx * ($top - 1.0)}] $vx 2.0
+        hwire m5 $vy $vx [expr {$x + $dx * $far}] 1.0
+    } else {
+        vwire m6 $vx [expr {$y + $dy * ($top - 1.0)}] $vy 2.0
+        vwire m5 $vx $vy [expr {$y + $dy * $far}] 1.0
+    }
+    stack $vx $vy 5 6
 }
+
+foreach {row col row2 col2} {1 2 1 1  1 3 1 4  2 1 2 2  2 4 2 3  1 2 2 2} {
+    ramp_join $row $col $row2 $col2
+}
+
+# Two diagonal C2 top plates joined on TopMetal1 through the gaps between them
+proc bot_link {row col row2 col2} {
+    global top
+    set x  [unit_x $col]
+    set y  [unit_y $row]
+    set x2 [unit_x $col2]
+    set y2 [unit_y $row2]
+    set sx [expr {$x2 > $x ? 1 : -1}]
+    set sy [expr {$y2 > $y ? 1 : -1}]
+    set mid [expr {($y + $y2) / 2.0}]
+    set x_start [expr {$x + $sx * ($top - 0.82)}]
+    set x_end   [expr {$x2 - $sx * ($top - 0.82)}]
+    vwire m6 $x_start [expr {$y + $sy * ($top - 0.5)}] $mid 1.64
+    hwire m6 $mid $x_start $x_end 1.64
+    vwire m6 $x_end $mid [expr {$y2 - $sy * ($top - 0.5)}] 1.64
+}
+
+bot_link 1 1 2 2
+bot_link 2 3 1 4
 
 # ------------------------------------------------------------------
 # Range switch XMS beside the C2 array
 # ------------------------------------------------------------------
-set xms_x [expr {$array_right + 2.65}]
+# XMS lies under the ring gap right of the last C2 unit, so that bot drops
+# straight onto its drain and no bot strap passes under a dummy. range_5m
+# and vss leave under the dummies instead, where their load does not matter.
+set bot_y   [unit_y 1]
+set drain_x [expr {[unit_x 5] + $plate + $ring_gap / 2.0}]
+set xms_x   [expr {$drain_x + 0.255}]
 place $cell_switch $xms_x $bot_y XMS
 gate_patch $xms_x $bot_y
-set drain_x [expr {$xms_x - 0.255}]
-drain_via $drain_x $bot_y 4
+drain_via $drain_x $bot_y 3
+stack $drain_x $bot_y 3 6
+hwire m6 $bot_y [expr {[unit_x 5] + $top - 0.5}] $drain_x 2.0
 rect m1 [expr {$xms_x + 0.3}] [expr {$bot_y - 0.4}] [expr {$xms_x + 0.8}] [expr {$bot_y + 0.4}]
 vwire m2 $xms_x [expr {$bot_y + 1.3}] [expr {$bot_y + 3.0}] 0.3
-pin range_5m m2 $xms_x [expr {$bot_y + 3.0}]
+hwire m2 [expr {$bot_y + 3.0}] $xms_x [expr {$array_right + 1.0}] 0.3
+pin range_5m m2 [expr {$array_right + 1.0}] [expr {$bot_y + 3.0}]
 
-# vss from the array's dummy ring down to the switch's guard ring
+# vss from the dummies' bridge below XMS to its guard ring, and a Metal3 tap right of the array
+stack $xms_x 0 1 5
+vwire m1 $xms_x 0 [expr {$bot_y - 1.75}] 0.4
+set vss_x [expr {$array_right + 1.5}]
 set vss_y [expr {$plate - 1.5}]
-hwire m5 $vss_y [expr {$array_right - 1.0}] [expr {$xms_x + 0.5}] 1.0
-stack $xms_x $vss_y 1 5
-vwire m1 $xms_x $vss_y [expr {$bot_y - 1.75}] 0.4
+hwire m5 $vss_y [expr {$array_right - 1.0}] $vss_x 1.0
+stack $vss_x $vss_y 3 5
 
 # ------------------------------------------------------------------
 # Mirror rows
@@ -193,12 +271,13 @@ vwire m1 $xms_x $vss_y [expr {$bot_y - 1.75}] 0.4
 set legs    {D A B C C B A D}
 set row_x   20.0
 set column  6.0
-set casc_y  [expr {$array_top + 14.0}]
+set casc_y  [expr {$array_top + 10.0}]
 set track   [expr {$casc_y + $half_cascode / 2.0 + 0.065 + 0.75}]
 set tracks  [dict create]
 foreach net {ibias ramp gate src3 src2 src1 vdd} {
+    if {$net eq "ramp"} { set track [expr {$track + 1.0}] }
     dict set tracks $net $track
-    set track [expr {$track + 1.0}]
+    set track [expr {$track + ($net eq "ramp" ? 2.0 : 1.0)}]
 }
 set mirr_y  [expr {[dict get $tracks vdd] + 0.6 + $half_mirror / 2.0 + 0.065}]
 set gate_y  [expr {$mirr_y + $half_mirror / 2.0 + 1.5}]
@@ -244,6 +323,7 @@ for {set i 0} {$i < 8} {incr i} {
     }
 
     set drain_net [dict get {D vdd A gate B ramp C ibias} $leg]
+    if {$leg eq "B"} { set ramp_end [expr {$xc - $sd_c + 0.5}] }
     vwire m2 [expr {$xc - $sd_c}] $casc_sd_top [dict get $tracks $drain_net] 0.2
     square via2 [expr {$xc - $sd_c}] [dict get $tracks $drain_net] 0.3
     if {$leg eq "D"} {
@@ -265,8 +345,10 @@ for {set i 0} {$i < 8} {incr i} {
 # channel tracks, gate buses and the iref bus
 set track_left  [expr {$row_x - 4.0}]
 set track_right [expr {$right - 0.4}]
+# The ramp track stops at the last ramp leg and keeps a wider space to its
+# neighbours, because their coupling adds to the ramp capacitance.
 dict for {net y} $tracks {
-    hwire m3 $y $track_left $track_right
+    hwire m3 $y $track_left [expr {$net eq "ramp" ? $ramp_end : $track_right}]
 }
 hwire m3 $iref_y $track_left $track_right
 hwire m3 $gate_y $track_left $track_right
@@ -281,10 +363,12 @@ hwire m3 [dict get $tracks vdd] $left $track_left
 # ------------------------------------------------------------------
 # Ramp: TopMetal2 up from the core between columns 2 and 3
 # ------------------------------------------------------------------
-set ramp_x [expr {2.5 * $pitch}]
+set ramp_x [expr {([unit_x 2] + [unit_x 3]) / 2.0}]
 set ramp_y [dict get $tracks ramp]
-square via6 $ramp_x [expr {2 * $pitch}] 2.0
-vwire m7 $ramp_x [expr {2 * $pitch}] $ramp_y 2.2
+set exit_y [expr {([unit_y 2] + [unit_y 3]) / 2.0}]
+vwire m5 $ramp_x [unit_y 2] $exit_y 1.0
+stack $ramp_x $exit_y 5 7
+vwire m7 $ramp_x $exit_y $ramp_y 2.2
 stack $ramp_x $ramp_y 3 7
 
 # ------------------------------------------------------------------
@@ -302,7 +386,7 @@ pin rst m2 $xmr_x [expr {$ramp_y + 3.0}]
 # vss: dummy tops and bottoms joined at the array's top left corner, then to XMR's ring
 set corner_y [expr {$array_top + 3.0}]
 vwire m5 0 [expr {$array_top - 1.0}] $corner_y 2.0
-vwire m6 0 [expr {3 * $pitch + $top - 1.0}] $corner_y 2.0
+vwire m6 0 [expr {[unit_y 3] + $top - 1.0}] $corner_y 2.0
 stack 0 $corner_y 1 6
 vwire m1 0 $corner_y $ramp_y 0.6
 hwire m1 $ramp_y 0 [expr {$xmr_x - 1.1}] 0.6
@@ -313,7 +397,7 @@ pin vss m1 0 [expr {$corner_y + 2.0}]
 # ------------------------------------------------------------------
 set xcg_plate [expr {$xcg_w / 2.0 + 0.6}]
 set xcc_plate [expr {$xcc_w / 2.0 + 0.6}]
-set caps_x    [expr {$xms_x + 3.5}]
+set caps_x    [expr {$array_right + 6.15}]
 set xcg_x     [expr {$caps_x + $xcg_plate}]
 set xcg_y     [expr {-$plate + $xcg_plate}]
 set xcc_x     [expr {$caps_x + $xcc_plate}]
@@ -382,7 +466,7 @@ pin vdd m2 $left [expr {$tie_top + 0.2}]
 
 # vss to XRC's substrate ring
 set xrc_ring [expr {$xrc_y - $xrc_l / 2.0 - 0.99}]
-hwire m3 $vss_y $xms_x [expr {$xrc_x + 0.6}]
+hwire m3 $vss_y $vss_x [expr {$xrc_x + 0.6}]
 stack [expr {$xrc_x + 0.6}] $vss_y 2 3
 vwire m2 [expr {$xrc_x + 0.6}] $vss_y $xrc_ring 0.3
 square via1 [expr {$xrc_x + 0.6}] $xrc_ring 0.3

@@ -101,5 +101,29 @@ foreach {name committed command generated} $generators {
     }
 }
 
+# ------------------------------------------------------------------
+# Rule measure tests, each line counted here
+# ------------------------------------------------------------------
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+catch {exec $python tests/run_rule_tests.py 2>@1} output
+set counted 0
+foreach line [split $output \n] {
+    if {[regexp {^PASS } $line]} {
+        incr passed
+        incr counted
+        puts $line
+    } elseif {[regexp {^FAIL } $line]} {
+        incr failed
+        incr counted
+        puts $line
+    } elseif {[regexp {^\s} $line]} {
+        puts $line
+    }
+}
+if {$counted == 0} {
+    incr failed
+    puts "FAIL rule_tests: no test ran: [string trim $output]"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
