@@ -1,6 +1,6 @@
-fskd limiter and Schmitt trigger duty-cycle bench
+fskd limiter: ckin skew, delay and edges under supply ripple
 * ------------------------------------------------------------------
-* limiter.sp  ckin duty cycle, skew and ripple edges
+* limiter.sp  ckin skew, delay and ripple edges
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
@@ -81,46 +81,17 @@ while j < 20
   let j = j + 1
 end
 
-meas tran tr0 when ck=0 td=3.75u rise=1
-meas tran tf0 when ck=0 td=$&tr0 fall=1
-meas tran tr1 when ck=0 td=$&tf0 rise=1
 meas tran gr trig gate val=0 td=3.75u rise=1 targ ck val=0 td=3.75u rise=1
 meas tran gf trig gate val=0 td=3.75u fall=1 targ ck val=0 td=3.75u fall=1
-let duty5m = 100*(tf0 - tr0)/(tr1 - tr0)
+meas tran isupply avg i(vidut) from=0.15u to=4.15u
 let skew = (gr - gf)/1n
 let tpd = (dr + df)/2n
+let current = isupply/1u
 
-echo "duty5m_pct = $&duty5m"
 echo "skew_ns = $&skew"
 echo "tpd_ns = $&tpd"
 echo "ripple_extra_edges = $&tran1.extra"
 echo "ripple_shift_ns = $&shift"
-
-* ------------------------------------------------------------------
-* 10 MHz carrier, clean supply
-* ------------------------------------------------------------------
-alter @vrf[sin] = [ 0 0.1 10meg ]
-tran 0.1n 1.3u 0 0.1n
-let ck = v(ckin) - v(vdd)/2
-meas tran tr0 when ck=0 td=1.05u rise=1
-meas tran tf0 when ck=0 td=$&tr0 fall=1
-meas tran tr1 when ck=0 td=$&tf0 rise=1
-meas tran isupply avg i(vidut) from=0.3u to=1.3u
-let duty10m = 100*(tf0 - tr0)/(tr1 - tr0)
-let current = isupply/1u
-echo "duty10m_pct = $&duty10m"
 echo "i_ua = $&current"
-
-* ------------------------------------------------------------------
-* 2.5 MHz carrier, clean supply
-* ------------------------------------------------------------------
-alter @vrf[sin] = [ 0 0.1 2.5meg ]
-tran 0.1n 2.1u 0 0.1n
-let ck = v(ckin) - v(vdd)/2
-meas tran tr0 when ck=0 td=1.55u rise=1
-meas tran tf0 when ck=0 td=$&tr0 fall=1
-meas tran tr1 when ck=0 td=$&tf0 rise=1
-let duty2m5 = 100*(tf0 - tr0)/(tr1 - tr0)
-echo "duty2m5_pct = $&duty2m5"
 .endc
 .end

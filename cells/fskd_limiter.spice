@@ -8,7 +8,7 @@
 * ------------------------------------------------------------------
 * inn is AC-grounded through a cap equal to the signal cap, so noise
 * on vcm reaches both gates alike and stays common-mode.
-XCIP  inp   rf_in cap_cmim w=36u l=36u          $ 1.95 pF, about 24x the gate cap
+XCIP  inp   rf_in cap_cmim w=36u l=36u          $ 1.95 pF, about 20x the gate cap
 XCIN  inn   vss   cap_cmim w=36u l=36u          $ equal to XCIP
 XRBP  inp   vcm   vss rhigh w=0.5u l=320u b=0   $ 1.04 MOhm: tau 2.1 us, 1.3 us at fast
 XRBN  inn   vcm   vss rhigh w=0.5u l=320u b=0   $ equal to XRBP
@@ -20,14 +20,14 @@ XRBN  inn   vcm   vss rhigh w=0.5u l=320u b=0   $ equal to XRBP
 * gate bias of every current-source load and the input common mode of
 * every stage, so output levels follow vdd and process.
 XMRP  vcm   vcm   vdd   vdd sg13_lv_pmos w=4u   l=0.5u         $ same density as the loads
-XMRN  vcm   vcm   trep  vss sg13_lv_nmos w=12u  l=1u  ng=4     $ copy of the stage 1 input device
+XMRN  vcm   vcm   trep  vss sg13_lv_nmos w=16u  l=1.5u ng=4     $ copy of the stage 1 input device
 XMRT  trep  vbn   vss   vss sg13_lv_nmos w=2u   l=2u           $ one unit, 4 uA
 
 * ------------------------------------------------------------------
 * Stage 1
 * ------------------------------------------------------------------
-XM1P  o1n   inp   tail1 vss sg13_lv_nmos w=12u  l=1u  ng=4     $ 12 um2: offset near 1 mV sigma
-XM1N  o1p   inn   tail1 vss sg13_lv_nmos w=12u  l=1u  ng=4
+XM1P  o1n   inp   tail1 vss sg13_lv_nmos w=16u  l=1.5u ng=4     $ 24 um2: pair offset near 1.1 mV sigma
+XM1N  o1p   inn   tail1 vss sg13_lv_nmos w=16u  l=1.5u ng=4
 XM1T1 tail1 vbn   vss   vss sg13_lv_nmos w=2u   l=2u           $ three units, 12 uA
 XM1T2 tail1 vbn   vss   vss sg13_lv_nmos w=2u   l=2u
 XM1T3 tail1 vbn   vss   vss sg13_lv_nmos w=2u   l=2u
@@ -70,10 +70,10 @@ XL3SN o3n   vcm   vdd   vdd sg13_lv_pmos w=3u   l=0.5u
 * The PMOS gates sit on the stage 3 diodes, so their Vsg is referred to
 * vdd. An off side rises to vdd and turns its PMOS off, so a settled
 * output draws no current from the high side.
-XO4P  lim   o3n   vdd   vdd sg13_lv_pmos w=1u   l=0.25u        $ pull-up, about 2x the diode
-XO4N  mir   o3p   vdd   vdd sg13_lv_pmos w=1u   l=0.25u        $ equal to XO4P
-XO4D  mir   mir   vss   vss sg13_lv_nmos w=1u   l=0.25u        $ small: fast mirror node
-XO4M  lim   mir   vss   vss sg13_lv_nmos w=1u   l=0.25u        $ pull-down, 1:1
+XO4P  lim   o3n   vdd   vdd sg13_lv_pmos w=2u   l=0.5u         $ 4x area: less skew from pull-up mismatch
+XO4N  mir   o3p   vdd   vdd sg13_lv_pmos w=2u   l=0.5u         $ equal to XO4P
+XO4D  mir   mir   vss   vss sg13_lv_nmos w=2u   l=0.5u         $ 4x area: less skew from mirror mismatch
+XO4M  lim   mir   vss   vss sg13_lv_nmos w=2u   l=0.5u         $ pull-down, 1:1
 
 * ------------------------------------------------------------------
 * Wire loads

@@ -280,8 +280,8 @@ foreach net {ibias ramp gate src3 src2 src1 vdd} {
     set track [expr {$track + ($net eq "ramp" ? 2.0 : 1.0)}]
 }
 set mirr_y  [expr {[dict get $tracks vdd] + 0.6 + $half_mirror / 2.0 + 0.065}]
-set gate_y  [expr {$mirr_y + $half_mirror / 2.0 + 1.5}]
-set gatef_y [expr {$gate_y + 1.0}]
+set mirr_top [expr {$mirr_y + $half_mirror / 2.0}]
+set gatef_y [expr {$mirr_top + 2.5}]
 set tie_top [expr {$gatef_y + 1.5}]
 set iref_y  [expr {$casc_y - $half_cascode / 2.0 - 1.5}]
 set tie_bot [expr {$iref_y - 1.5}]
@@ -291,8 +291,9 @@ set sd_m    [expr {$mirror_l / 2.0 + 0.19}]
 set sd_c    [expr {$cascode_l / 2.0 + 0.19}]
 set mirr_sd_bot [expr {$mirr_y - 0.095 - $half_mirror / 2.0 + 0.03}]
 set casc_sd_top [expr {$casc_y + 0.095 + $half_cascode / 2.0 - 0.03}]
+set well_top    [expr {$tie_top + 0.9}]
 
-rect nwell [expr {$left - 0.9}] [expr {$tie_bot - 0.9}] [expr {$right + 0.9}] [expr {$tie_top + 0.9}]
+rect nwell [expr {$left - 0.9}] [expr {$tie_bot - 0.9}] [expr {$right + 0.9}] $well_top
 foreach y [list $tie_bot $tie_top] {
     rect nsd [expr {$left - 0.4}] [expr {$y - 0.5}] [expr {$right + 0.4}] [expr {$y + 0.5}]
     rect nsc [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
@@ -328,31 +329,35 @@ for {set i 0} {$i < 8} {incr i} {
     square via2 [expr {$xc - $sd_c}] [dict get $tracks $drain_net] 0.3
     if {$leg eq "D"} {
         square via2 [expr {$xm - $sd_m}] [dict get $tracks vdd] 0.3
-        vwire m1 $xm [expr {$mirr_y + $half_mirror / 2.0}] $tie_top 0.6
+        vwire m1 $xm $mirr_top $tie_top 0.6
         vwire m1 $xc [expr {$casc_y - $half_cascode / 2.0 - 0.3}] $tie_bot 0.4
         vwire m2 $xc [expr {$casc_y - $half_cascode / 2.0 - 0.2}] [expr {$casc_y - $half_cascode / 2.0 - 0.8}] 0.3
         continue
     }
 
-    # gates: XM1 to gate, XM2 and XM3 to gatef, cascodes to iref
-    set bus [expr {$leg eq "A" ? $gate_y : $gatef_y}]
-    vwire m2 $xm [expr {$mirr_y + $half_mirror / 2.0}] $bus 0.3
-    square via2 $xm $bus 0.3
+    # XM1 gates drop across the device to the gate track, so that no gate
+    # bus runs beside the gatef bus. XM2 and XM3 gates rise to gatef.
+    if {$leg eq "A"} {
+        vwire m2 $xm [dict get $tracks gate] $mirr_top 0.3
+        square via2 $xm [dict get $tracks gate] 0.3
+    } else {
+        vwire m2 $xm $mirr_top $gatef_y 0.3
+        square via2 $xm $gatef_y 0.3
+    }
     vwire m2 $xc [expr {$casc_y - $half_cascode / 2.0 - 0.2}] $iref_y 0.3
     square via2 $xc $iref_y 0.3
 }
 
-# channel tracks, gate buses and the iref bus
+# channel tracks and the iref bus
 set track_left  [expr {$row_x - 4.0}]
 set track_right [expr {$right - 0.4}]
 # The ramp track stops at the last ramp leg and keeps a wider space to its
 # neighbours, because their coupling adds to the ramp capacitance.
 dict for {net y} $tracks {
-    hwire m3 $y $track_left [expr {$net eq "ramp" ? $ramp_end : $track_right}]
+    if {$net in {ramp gate}} continue
+    hwire m3 $y $track_left $track_right
 }
-hwire m3 $iref_y $track_left $track_right
-hwire m3 $gate_y $track_left $track_right
-hwire m3 $gatef_y $track_left $track_right
+hwire m3 [dict get $tracks ramp] $track_left $ramp_end
 
 # vdd strap at the row's left end
 vwire m2 $left $tie_bot $tie_top 0.5
@@ -393,83 +398,103 @@ hwire m1 $ramp_y 0 [expr {$xmr_x - 1.1}] 0.6
 pin vss m1 0 [expr {$corner_y + 2.0}]
 
 # ------------------------------------------------------------------
-# XCG, XCC and the resistors right of the array
+# Gate filter: XCG beside the mirror row, XRF above it
 # ------------------------------------------------------------------
+# Every gatef and gate wire lies over NWell on vdd (the row's, an extension
+# under XCG and XRF's own, all joined), so that its parasitic goes to vdd
+# and not to the substrate.
 set xcg_plate [expr {$xcg_w / 2.0 + 0.6}]
-set xcc_plate [expr {$xcc_w / 2.0 + 0.6}]
-set caps_x    [expr {$array_right + 6.15}]
-set xcg_x     [expr {$caps_x + $xcg_plate}]
-set xcg_y     [expr {-$plate + $xcg_plate}]
-set xcc_x     [expr {$caps_x + $xcc_plate}]
-set xcc_y     [expr {$xcg_y + $xcg_plate + 1.0 + $xcc_plate}]
+set xcg_x     [expr {$right + 0.9 + 2.0 + $xcg_plate}]
+set xcg_y     [expr {$tie_top + 0.5 - $xcg_plate}]
+set xcg_right [expr {$xcg_x + $xcg_plate}]
 place $cell_xcg $xcg_x $xcg_y XCG
-place $cell_xcc $xcc_x $xcc_y XCC
 
-set gatef_x [expr {$caps_x + 2 * $xcg_plate + 2.0}]
-set iref_x  [expr {$gatef_x + 2.0}]
-set xrc_x   [expr {$iref_x + 2.5}]
-set xrf_x   [expr {$xrc_x + 5.0}]
-set xrc_y   [expr {$gate_y - $xrc_l / 2.0 - 0.28}]
-set xrf_y   [expr {$gate_y - $xrf_l / 2.0 - 0.28}]
-place $cell_xrc $xrc_x $xrc_y XRC
-place $cell_xrf $xrf_x $xrf_y XRF
+set gatef_x [expr {$xcg_right + 2.0}]
+set xrf_end [expr {$xrf_l / 2.0 + 0.24}]
+set xrf_x   [expr {$gatef_x - $xrf_end}]
+set xrf_y   [expr {$well_top + 1.575 - 0.3}]
+box values 0 0 0 0
+getcell $cell_xrf 90 child 0 0 parent ${xrf_x}um ${xrf_y}um
+identify XRF
 
-# gate: channel track to the gate bus, and both resistors' top ends
-set gate_x [expr {$right + 3.0}]
-hwire m3 [dict get $tracks gate] $track_right $gate_x
-stack $gate_x [dict get $tracks gate] 3 4
-vwire m4 $gate_x [dict get $tracks gate] $gate_y
-stack $gate_x $gate_y 3 4
-hwire m3 $gate_y $track_right $xrf_x
-stack $xrc_x $gate_y 2 3
-stack $xrf_x $gate_y 2 3
+# NWell on vdd under XCG, the filter's wiring and XRF's left end
+set xrf_left [expr {$xrf_x - $xrf_end}]
+set well_right [expr {$array_right + 1.0}]
+set well_cap   [expr {$xrf_y + 1.575 + 2.0}]
+rect nwell [expr {$right + 0.9}] [expr {$tie_bot - 0.9}] $well_right $well_top
+rect nwell [expr {$xrf_left - 3.0}] [expr {$gatef_y - 4.0}] $well_right $well_cap
 
-# gatef: XRF's bottom end, XCG's top plate and the gatef bus
-# The strap from XRF's bottom end runs below XRC and the vss strap, so that
-# it stays clear of both whatever length XRF has.
-set xrf_bottom [expr {$xrf_y - $xrf_l / 2.0 - 0.28}]
-set strap_y    [expr {min($xrf_bottom, $vss_y) - 1.5}]
-vwire m2 $xrf_x $strap_y $xrf_bottom 0.36
-hwire m2 $strap_y $gatef_x $xrf_x 0.36
-stack $gatef_x $strap_y 2 4
-set tab_y [expr {$xcg_y - $xcg_plate + 4.0}]
-vwire m4 $gatef_x [expr {min($strap_y, $tab_y)}] $gatef_y
-hwire m6 $tab_y [expr {$xcg_x + $xcg_w / 2.0 - 2.0}] $gatef_x 2.0
-stack $gatef_x $tab_y 4 6
-hwire m3 $gatef_y $track_right $gatef_x
-stack $gatef_x $gatef_y 3 4
+# gatef: bus over the mirror row, under XCG to its tab, up to XRF's right end
+set gatef_left [expr {$row_x + 2 * $column}]
+hwire m3 $gatef_y $gatef_left $gatef_x
+hwire m6 $gatef_y [expr {$xcg_x + $xcg_w / 2.0 - 2.0}] $gatef_x 2.0
+stack $gatef_x $gatef_y 3 6
+square via2 $gatef_x $xrf_y 0.3
+square m2 $gatef_x $xrf_y 0.5
+vwire m3 $gatef_x $gatef_y $xrf_y
 
-# iref: XRC's bottom end, XCC's top plate and the cascode gates
-set xrc_bottom [expr {$xrc_y - $xrc_l / 2.0 - 0.28}]
-hwire m2 $xrc_bottom $iref_x $xrc_x 0.36
-stack $iref_x $xrc_bottom 2 4
-vwire m4 $iref_x $xrc_bottom $iref_y
-hwire m6 $xcc_y [expr {$xcc_x + $xcc_w / 2.0 - 2.0}] $iref_x 2.0
-stack $iref_x $xcc_y 4 6
-hwire m3 $iref_y $track_right $iref_x
-stack $iref_x $iref_y 3 4
-pin iref m4 $iref_x [expr {$iref_y - 3.0}]
+# gate: XRF's left end to the XM1 gate at the row's left end
+set xm1_x    [expr {$row_x + $column}]
+square via2 $xrf_left $xrf_y 0.3
+square m2 $xrf_left $xrf_y 0.5
+vwire m3 $xrf_left $gatef_y $xrf_y
+hwire m3 $gatef_y $xrf_left $xm1_x
+vwire m2 $xm1_x $mirr_top $gatef_y 0.3
+square via2 $xm1_x $gatef_y 0.3
 
-# vdd: top tie strip to XRF's well ring and the bottom plates of XCC and XCG
-hwire m2 $tie_top $left [expr {$xrf_x + 0.7}] 0.8
+# XRF's guard ring to the row's top tie
+set ring_low [expr {$xrf_y - 1.115}]
+foreach x [list $row_x [expr {$row_x + 7 * $column}]] {
+    rect m1 [expr {$x - 0.3}] $tie_top [expr {$x + 0.3}] $ring_low
+}
+
+# vdd: top tie strip to XCG's bottom plate
+set xcg_tap [expr {$xcg_x - $xcg_plate + 1.5}]
+hwire m2 $tie_top $left $xcg_tap 0.8
 for {set x [expr {$left + 3.0}]} {$x < $right} {set x [expr {$x + 6.0}]} {
     square via1 $x $tie_top 0.3
 }
-set ring_top [expr {$xrf_y + $xrf_l / 2.0 + 1.035}]
-vwire m2 [expr {$xrf_x + 0.7}] $ring_top $tie_top 0.4
-square via1 [expr {$xrf_x + 0.7}] $ring_top 0.3
-set vdd_x [expr {$caps_x + 4.0}]
-vwire m5 $vdd_x [expr {$xcc_y + $xcc_plate - 1.0}] $tie_top 1.0
-vwire m5 $vdd_x [expr {$xcg_y + $xcg_plate - 1.0}] [expr {$xcc_y - $xcc_plate + 1.0}] 2.0
-stack $vdd_x $tie_top 2 5
+stack $xcg_tap $tie_top 2 5
 pin vdd m2 $left [expr {$tie_top + 0.2}]
 
+# ------------------------------------------------------------------
+# XRC and XCC right of the array
+# ------------------------------------------------------------------
+set gate_track [dict get $tracks gate]
+set xrc_x  [expr {$array_right + 3.0}]
+set xrc_y  [expr {$gate_track - $xrc_l / 2.0 - 0.24}]
+place $cell_xrc $xrc_x $xrc_y XRC
+
+# gate: channel track under XCG to XRC's top end
+hwire m3 $gate_track $track_left $xrc_x
+square via2 $xrc_x $gate_track 0.3
+square m2 $xrc_x $gate_track 0.5
+
+# iref: XRC's bottom end, XCC's top plate and the cascode gates
+set iref_x     [expr {$xrc_x + 3.0}]
+set xcc_plate  [expr {$xcc_w / 2.0 + 0.6}]
+set xcc_x      [expr {$iref_x + 2.0 + $xcc_plate}]
+set xcc_y      [expr {$iref_y - 20.0 - $xcc_plate}]
+place $cell_xcc $xcc_x $xcc_y XCC
+set xrc_bottom [expr {$xrc_y - $xrc_l / 2.0 - 0.24}]
+hwire m2 $xrc_bottom $xrc_x $iref_x 0.36
+stack $iref_x $xrc_bottom 2 4
+vwire m4 $iref_x $xrc_bottom $iref_y
+hwire m6 $xcc_y [expr {$xcc_x - $xcc_w / 2.0 + 2.0}] $iref_x 2.0
+stack $iref_x $xcc_y 4 6
+hwire m3 $iref_y $track_left $iref_x
+stack $iref_x $iref_y 3 4
+pin iref m4 $iref_x [expr {$iref_y - 3.0}]
+
+# vdd: XCG's bottom plate across to XCC's
+set vdd_y [expr {$xcg_y - $xcg_plate + 4.0}]
+hwire m5 $vdd_y [expr {$xcg_right - 1.0}] $xcc_x 2.0
+vwire m5 $xcc_x $vdd_y [expr {$xcc_y + $xcc_plate - 1.0}] 2.0
+
 # vss to XRC's substrate ring
-set xrc_ring [expr {$xrc_y - $xrc_l / 2.0 - 0.99}]
-hwire m3 $vss_y $vss_x [expr {$xrc_x + 0.6}]
-stack [expr {$xrc_x + 0.6}] $vss_y 2 3
-vwire m2 [expr {$xrc_x + 0.6}] $vss_y $xrc_ring 0.3
-square via1 [expr {$xrc_x + 0.6}] $xrc_ring 0.3
+set ring_side [expr {$xrc_x - 0.81}]
+hwire m3 $vss_y $vss_x $ring_side
+stack $ring_side $vss_y 1 3
 
 # labels of the remaining ports
 pin ramp  m3 [expr {$track_left + 0.5}] $ramp_y

@@ -102,6 +102,33 @@ foreach {name committed command generated} $generators {
 }
 
 # ------------------------------------------------------------------
+# Duty bench on stand-in limiters
+# ------------------------------------------------------------------
+# known: 40 % at every carrier, 60 % if the wrong edge were taken
+# glitch: an extra pulse a cycle, so no figure may be printed
+# stuck: no ckin edge, so the run must fail
+proc duty_run {name} {
+    catch {exec signoff sim tests/cases/duty/duty.toml duty --corner tt --samples 0 \
+        -D case=$name --out build/tests/duty_$name 2>@1} output
+    return $output
+}
+set duty_cases {
+    known  {duty10m_pct=(39\.9\d*|40\.0\d*), duty5m_pct=(39\.9\d*|40\.0\d*), duty2m5_pct=(39\.9\d*|40\.0\d*)$}
+    glitch {duty10m_pct=none, duty5m_pct=none, duty2m5_pct=none}
+    stuck  {found nothing}
+}
+foreach {name pattern} $duty_cases {
+    set output [duty_run $name]
+    if {[regexp -line $pattern $output]} {
+        incr passed
+        puts "PASS duty_$name"
+    } else {
+        incr failed
+        puts "FAIL duty_$name: [string trim $output]"
+    }
+}
+
+# ------------------------------------------------------------------
 # Rule measure tests, each line counted here
 # ------------------------------------------------------------------
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
