@@ -49,9 +49,9 @@ project.
        amplitude at the gates.
      - Edge budget derived from the Td extremes (about 7 ns an edge),
        coupling caps at least ten times the gate capacitance.
-     - ``limiter`` bench (ckin duty cycle at 2.5, 5 and 10 MHz, skew and
-       ripple edges) at tt, slow and fast. The offset term needs mismatch
-       samples of ber5m, which are not run yet.
+     - ``duty`` bench (ckin duty cycle at 2.5, 5 and 10 MHz, 30 samples)
+       and ``limiter`` bench (skew, ripple edges and edge move) at tt, slow
+       and fast; ``make mismatch``
    * - DR-4
      - breaks demod and ber
      - With rst defined as latch reset and trip low, trip never falls after
@@ -118,8 +118,8 @@ DR-9.
        With C2 cut to five units alone, Td5 at the fast corner fell to
        205.0 to 209.7 ns over 30 samples, because 2 Td10 - Td5 is about
        20 ns at every corner.
-     - C2 equals C1 (five units each). Both arrays were scaled to 220 fF
-       units to centre the two windows, so the worst ends are Td10 at slow
+     - C2 equals C1 (five units each). Both arrays use 222 fF units, centred
+       on the extracted block, so the worst ends are Td10 at slow
        and Td5 at fast.
      - ``td`` (rows td_10m and td_5m) at tt, slow and fast with 30 samples,
        on the extracted delay element

@@ -82,6 +82,38 @@ its fix. Figures are from schematic runs at the corner named.
    NWell on vdd, which gave 0.86 % and 0.77 % at tt and 1.21 % and 0.96 % at
    slow (10 and 5 MHz ranges).
 
+2.10 Comparator input loaded the ramp
+   The 10u/1u input device of the comparator put about 70 fF on the ramp
+   node, which counts in both ranges and narrows the room left between the
+   two Td windows. A 5u/1u pair took 3.5 ns off the 10 MHz ramp (``ramp``,
+   tt) and raised the Td spread from 0.56 % to 0.65 % (one sigma, 30
+   samples).
+
+2.11 Drawn delay element above the 10 MHz window
+   The first drawing gave bot 36.7 fF to vss (the Metal5 bottom plates of
+   C2, with their sidewall to the vss plates beside them), and Td10 at slow
+   came to 146.3 ns nominal. C2 now has its top plate on bot and its bottom
+   plate on ramp, and the plates stand 4 um apart, which leaves bot with
+   8.4 fF to vss. The arrays were centred again on the extraction with
+   222 fF units.
+
+2.12 Layout doubled the supply step error
+   The first drawing gave gatef 14.8 fF to vss and 11.8 fF to gate, and
+   the step moved Td10 by 1.65 %, 2.23 % and 2.49 % at tt, slow and fast.
+   XCG and XRF were placed beside the mirror row and gatef runs over an NWell
+   on vdd, which left 4.45 fF to vss and 1.26 %, 1.82 % and 2.16 %. Most of
+   the rest appears when the mirror devices are simulated as the two 20 um
+   halves that the common-centroid row draws: with the schematic's devices
+   split the same way, the fast corner gives 2.02 % against 0.83 %. The
+   cause in the model was not found, and the 1 % goal is missed.
+
+2.13 Gate filter lengthened the power-up
+   After vdd rises, gatef starts near vdd and settles through the 1 us
+   filter, so Td is long for several microseconds. The first good bit now
+   comes at 4.0 us at tt, 7.4 us at slow and 2.8 us at fast (``powerup``,
+   schematic delay element), against 0.8 to 1.2 us before. The datasheet
+   gives it as the power-up time.
+
 3. Limiter and Schmitt trigger
 ==============================
 
@@ -111,6 +143,21 @@ its fix. Figures are from schematic runs at the corner named.
    Skew is now taken from the gate crossing, each ripple edge is compared with
    the same cycle of a clean run, and the clean figures start after 3.75 us.
 
+3.6 Duty cycle at 10 MHz below 48 % at fast
+   With 30 samples the lowest f0 duty at 10 MHz was 47.97 % at fast. About
+   6.3 mV of offset at 3 sigma was spread over the input pair, the stage 1
+   loads and the later stages, and the small output stage added about
+   0.3 ns of skew. The input pair went to 16u/1.5u (24 um2) and the output
+   stage to four times its area, and the lowest sample is now 48.47 %.
+
+3.7 Larger front end broke the ripple limit
+   A 48 um2 input pair with 2 um stage 1 loads reached 2.7 mV of offset at
+   3 sigma, but the limiter's delay grew to 18 ns and the ckin edge move
+   under ripple to 0.79 ns at tt. The move grew with the input pair (0.24,
+   0.33 and 0.53 ns at slow for 12, 24 and 48 um2), and its cause was not
+   found. The 24 um2 pair was kept, so the offset is about 5.5 mV at
+   3 sigma against the 3 mV of the edge budget, and the duty rows hold.
+
 4. Whole-circuit benches
 ========================
 
@@ -123,3 +170,38 @@ its fix. Figures are from schematic runs at the corner named.
    wrdata pads its header with spaces, which the bit counter compared as
    written. The counter now compares the header's words, and its test records
    are laid out as wrdata writes them.
+
+4.3 Duty bench started off its steady state
+   ngspice takes the transient operating point from a sine's value at t = 0,
+   which for a carrier that starts at its peak left the coupling caps 100 mV
+   off their steady charge. A second source in series holds the input at
+   its mean for the operating point and steps to the peak in 1 ps.
+
+5. Layout of the delay element
+==============================
+
+5.1 Mirror halves not joined
+   The first LVS found 12 PMOS against 6. The two halves of each leg met
+   only at the cascode drains, so they formed two stacks. A channel track
+   for each leg now joins the two mirror drains.
+
+5.2 Wire loads refused by LVS
+   The estimated wire loads (cparasitic) in the schematic stopped the match.
+   They were removed from cells/fskd_delay.spice once the block was drawn,
+   because its extraction replaces them.
+
+5.3 EXTBlock over the guard-ring contacts
+   EXTBlock over the whole pSD of the rppd gave 484 Rppd.c errors, because
+   the guard-ring contacts fell inside it, and EXTBlock over the contact
+   heads alone hid the resistors from LVS. It is drawn around GatPoly and
+   PolyRes, grown by 0.2 um.
+
+5.4 Switches and resistor pads against the metal rules
+   Switches drawn without their bottom gate contact broke pSD.j, a vss strap
+   and gate stubs crossed the guard ring (M1.b, M2.b), and via pads on the
+   resistor ends were below the Metal2 area (M2.d). The contact is back, the
+   straps were moved and the pads enlarged.
+
+5.5 gatef shorted to vss
+   With a shorter XRF, its bottom strap crossed the vss strap to XRC and LVS
+   found gatef on vss. The strap was rerouted clear of it for any length.
