@@ -69,7 +69,7 @@ build/crossings/%.slow_hot.log: FORCE
 	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner slow --at temp=85 --out build/crossings/$*.slow_hot > $@ 2>&1; echo "exit $$?" >> $@
 
 build/crossings/%.fast_low.log: FORCE
-	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner fast --at vdd=1.08 --out build/crossings/$*.fast_low > $@ 2>&1; echo "exit $$?" >> $@
+	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner fast --at vdd=1.08 --at vstep=0.1 --out build/crossings/$*.fast_low > $@ 2>&1; echo "exit $$?" >> $@
 
 build/crossings/%.fast_cold.log: FORCE
 	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner fast --at temp=0 --out build/crossings/$*.fast_cold > $@ 2>&1; echo "exit $$?" >> $@

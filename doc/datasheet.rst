@@ -20,10 +20,17 @@ whose PMOS loads are biased from a replica half-cell referred to vdd, and a
 Schmitt trigger with about 0.35 V of hysteresis squares it into ``ckin``. The
 first rising ``ckin`` edge of a bit sets a static latch, which drives ``clk``
 high and releases the ramp. A cascoded PMOS mirror of the 4 uA reference
-charges C1, or C1 plus C2 on the 5 MHz range, and a PMOS-input comparator
-resets the latch when the ramp crosses the 0.4 V reference. The latch then
-holds the ramp at vss until the next bit. A falling-edge flip-flop samples
-``ckin`` at the end of Td and drives ``data`` with its inverse.
+charges C1, or C1 plus an equal C2 on the 5 MHz range, and a PMOS-input
+comparator resets the latch when the ramp crosses the 0.4 V reference. The
+latch then holds the ramp at vss until the next bit. A falling-edge
+flip-flop samples ``ckin`` at the end of Td and drives ``data`` with its
+inverse. The ramp and bias legs of the mirror take their gate through a
+filter of about 1 us, so that the charge drawn by the ``iref`` pin on a
+supply step reaches one ramp only in part.
+
+The delay element and its mirror (fskd_delay) are drawn and simulated from
+their extraction. Every other block is simulated from its schematic with
+estimated wire loads.
 
 2. Pins
 =======
@@ -48,7 +55,8 @@ The pins of ``fskd_top`` are listed in subcircuit order.
      - FSK carrier, 100 mV peak from a 1 kOhm source, AC-coupled inside
    * - iref
      - reference
-     - 4 uA sunk by the bandgap, pin between 0.32 and 0.73 V
+     - 4 uA sunk by the bandgap, pin between 0.32 and 0.73 V, at most
+       200 fF to vss on the pin and its route
    * - vref
      - input
      - 0.4 V from the bandgap through up to 10 kOhm, decoupled inside
@@ -69,79 +77,93 @@ The pins of ``fskd_top`` are listed in subcircuit order.
 ----------
 
 Td is the width of ``clk``. It equals C VREF / IREF plus the fixed delay of
-the comparator and the latch (t_fix). The monoflop ignores the second f0 edge
-of a 0-bit, because it is still busy. Bit sync holds while 1/f0 < Td < 3/(2 f0)
-with margin for sampling, which gives the windows of section 4.
+the comparator and the latch (t_fix). C is C1 plus the ramp node's
+parasitic capacitance, and on the 10 MHz range also C2 in series with the
+capacitance of its floating plate. The monoflop ignores the second f0 edge
+of a 0-bit, because it is still busy. Bit sync holds while
+1/f0 < Td < 3/(2 f0) with margin for sampling, which gives the windows of
+section 4. C1 and C2 are five 222 fF MIM units each.
 
-.. list-table:: Timing design values at tt (``ramp`` bench and its operating point, schematic)
+.. list-table:: Timing at tt (``signoff sim signoff/fskd.toml ramp --corner tt`` at b97f644, delay element extracted)
    :header-rows: 1
    :widths: 40 20 20
 
    * - Quantity
      - 10 MHz range
      - 5 MHz range
-   * - Ramp-node capacitance
-     - 1.146 pF
-     - 2.397 pF
-   * - C VREF / IREF
-     - 114.6 ns
-     - 239.7 ns
-   * - Comparator delay (t_fix share)
-     - 7.6 ns
-     - 8.2 ns
-
-The comparator delay is larger than the 1 to 4 ns of t_fix that the plan
-budgeted, so the ramp capacitance was lowered to keep Td centred in its
-windows (failure note 2.7).
+   * - Ramp time to vref
+     - 120.8 ns
+     - 231.0 ns
+   * - Ramp-node capacitance (ramp time IREF / VREF)
+     - 1.208 pF
+     - 2.310 pF
+   * - Comparator delay
+     - 7.3 ns
+     - 7.5 ns
+   * - Ramp cleared after trip
+     - 4.1 ns
+     - 3.9 ns
 
 3.2 Data framing
 ----------------
 
-Every pattern starts with at least four 1-bits, because a monoflop that fires
-on a mid-bit edge stays misaligned through a run of 0-bits until the next
-1-bit realigns it. Every pattern ends with two more 1-bits, because ``data`` is
-read on the next rising edge of ``clk`` and the last bit would otherwise not
-be read. The carrier stays on until that read. With no carrier the limiter is
-a high-gain comparator at zero input, so ``ckin`` is undefined then.
+Every pattern starts with at least five 1-bits. A monoflop that fires on a
+mid-bit edge stays misaligned through a run of 0-bits, is still busy when
+the first 1-bit arrives, and is realigned by the second, so four 1-bits
+are seen from either alignment. Every pattern ends with two more 1-bits,
+because ``data`` is read on the next rising edge of ``clk`` and the last
+bit would otherwise not be read. The carrier stays on until that read.
+With no carrier the limiter is a high-gain comparator at zero input, so
+``ckin`` is undefined then.
 
 3.3 Power-up
 ------------
 
-The input high-pass has a time constant of 2.1 us at tt (1.27 us at fast,
-3.1 us at slow, from an AC analysis of the limiter). Both inputs sit on equal
-networks, so their settling is common-mode and the first bits come out well
-before 5 time constants. The power-up bench ramps vdd from 0 in 100 ns with the
-carrier already on and a 32-bit PRBS-7 pattern at 5 Mbps.
+The input high-pass has a time constant of 2.2 us at tt (1.3 us at fast,
+3.2 us at slow). Both limiter inputs sit on equal networks, so their
+settling is common-mode. The gate filter of the mirror settles more slowly
+in effect, because the filtered gate starts near vdd and Td stays long until
+it is within about 1 mV of its final value. The power-up bench ramps vdd
+from 0 in 100 ns with the carrier already on and a 64-bit PRBS-7 pattern at
+5 Mbps.
 
-.. list-table:: First good bit after the supply rises (``powerup`` bench, schematic, ``signoff sim`` at each corner)
+.. list-table:: First good bit after the supply rises (``signoff sim signoff/fskd.toml powerup --corner C`` at b97f644, delay element extracted)
    :header-rows: 1
-   :widths: 30 20 20 20
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - slow
      - fast
    * - First bit after which every bit is right
-     - 4
-     - 6
-     - 3
+     - 19
+     - 31
+     - 10
    * - Its start after vdd starts to rise
-     - 0.8 us
-     - 1.2 us
-     - 0.6 us
+     - 3.8 us
+     - 6.2 us
+     - 2.0 us
+   * - Least sampling margin from that bit on
+     - 6.5 ns
+     - 0.5 ns
+     - 2.4 ns
+
+A link must therefore wait about 7 us after the supply rises before its
+first frame. The margin is small just after the first good bit, because Td
+is still settling then.
 
 4. Characteristics
 ==================
 
-The table gives every row of the specification with the figure from this
-project's schematic benches. The figures come from ``signoff sim
-signoff/fskd.toml BENCH --corner C`` on the first-cut circuit, with estimated
-wire loads and no extraction. Td comes from 30 fixed-seed mismatch samples at
-each corner (the range of the samples is given), the other rows from the
-nominal circuit. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
-resistors and MIM at wcs) and fast (ff, 1.32 V, 85 C, resistors and MIM at bcs).
+The table gives every row of the specification at each corner. The corners
+are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and MIM at wcs) and
+fast (ff, 1.32 V, 85 C, resistors and MIM at bcs). The figures come from
+``make test`` (``signoff run signoff/fskd.toml``) at 92bb173, with the
+delay element extracted and every other block from its schematic with
+estimated wire loads. Td comes from 30 fixed-seed mismatch samples at each
+corner, and its range over the samples is given.
 
-.. list-table:: Rows of the specification (schematic)
+.. list-table:: Rows of the specification (delay element extracted, other blocks schematic)
    :header-rows: 1
    :widths: 30 16 18 18 18
 
@@ -152,24 +174,24 @@ resistors and MIM at wcs) and fast (ff, 1.32 V, 85 C, resistors and MIM at bcs).
      - fast
    * - Td, 10 MHz range
      - 105 to 145 ns
-     - 122.8 to 125.6 ns
-     - 133.7 to 136.9 ns
-     - 113.2 to 115.4 ns
+     - 127.0 to 130.1 ns
+     - 139.8 to 143.2 ns
+     - 115.4 to 118.1 ns
    * - Td, 5 MHz range
      - 210 to 290 ns
-     - 246.7 to 252.5 ns
-     - 270.2 to 276.9 ns
-     - 223.9 to 228.5 ns
+     - 236.0 to 241.7 ns
+     - 260.2 to 266.6 ns
+     - 212.3 to 217.4 ns
    * - Td move for a 100 mV step, 10 MHz
      - 3 % (1 % goal)
-     - 0.46 %
-     - 0.88 %
-     - 0.42 %
+     - 1.26 %
+     - 1.82 %
+     - 2.16 %
    * - Td move for a 100 mV step, 5 MHz
      - 3 % (1 % goal)
-     - 0.32 %
-     - 0.57 %
-     - 0.29 %
+     - 0.99 %
+     - 1.35 %
+     - 1.54 %
    * - Bit errors, demod (20 bits, clean supply)
      - 0
      - 0
@@ -187,7 +209,7 @@ resistors and MIM at wcs) and fast (ff, 1.32 V, 85 C, resistors and MIM at bcs).
      - 0
    * - Power, 10 MHz range at 5 Mbps
      - 150 uW at tt
-     - 83.0 uW
+     - 84.2 uW
      -
      -
    * - Model Td against transistors
@@ -196,13 +218,56 @@ resistors and MIM at wcs) and fast (ff, 1.32 V, 85 C, resistors and MIM at bcs).
      - not built
      - not built
 
-The supply step is the corner's signed vstep (+100 mV at tt and slow, -100 mV
-at fast) with a 1 ns edge. It lands in the middle of a ramp and the move is
-the largest change of Td before, during and after the step. The ripple is a
-100 mV square wave of period 271 ns with 1 ns edges, asynchronous to the
-carrier and inside the supply range.
+The worst ends of the Td windows are Td10 at slow, 1.8 ns (1.3 %) inside
+145 ns, and Td5 at fast, 2.3 ns (1.1 %) inside 210 ns. The 1 % goal for the supply step is missed at every corner on the
+10 MHz range and at slow and fast on the 5 MHz range (failure note 2.12).
 
-.. list-table:: Block figures (schematic, ``signoff sim`` at each corner)
+The supply step is the corner's signed vstep (+100 mV at tt and slow, -100 mV
+at fast) with a 1 ns edge. Each range takes four steps, two of them 2 ns
+into a ramp and two mid-ramp, in both directions, and the move is the
+largest change of Td against the last pulse before the first step. The
+ripple is a 100 mV square wave of period 271 ns with 1 ns edges,
+asynchronous to the carrier and inside the supply range. The ``iref`` sink
+has 200 fF to vss in every bench.
+
+The sampling margin is the least time, over the counted bits, from the
+sampling edge of ``clk`` to the nearest ``ckin`` edge. Its own rows hold it
+at 5 ns or more.
+
+.. list-table:: Sampling margin (same run)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - demod, misaligned start, clean supply
+     - 21.0 ns
+     - 8.0 ns
+     - 16.5 ns
+   * - ber5m, 5 Mbps with ripple
+     - 19.5 ns
+     - 6.6 ns
+     - 14.9 ns
+   * - ber2m5, 2.5 Mbps with ripple
+     - 37.5 ns
+     - 34.4 ns
+     - 13.9 ns
+
+In demod the carrier enters on a negative half-wave 50 ns before a mid-bit
+edge of six idle 0-bits, so the monoflop fires on mid-bit edges until the
+preamble realigns it. The first preamble 1-bit got no clock at every corner.
+
+5. Block figures
+================
+
+The table gives the own rows of the blocks from the same run. The duty
+cycles come from 30 fixed-seed samples at each corner (tt from ``make
+test`` at 92bb173, slow and fast from ``signoff sim signoff/fskd.toml duty
+--corner C`` at b97f644), and the range over the samples is given.
+
+.. list-table:: Block figures (schematic)
    :header-rows: 1
    :widths: 34 16 16 16 16
 
@@ -211,36 +276,36 @@ carrier and inside the supply range.
      - tt
      - slow
      - fast
+   * - ckin duty at 10 MHz
+     - at least 48 %
+     - 48.67 to 51.11 %
+     - 48.87 to 51.27 %
+     - 48.47 to 51.00 %
    * - ckin duty at 5 MHz
      - 42 to 53.5 %
-     - 49.93 %
-     - 50.00 %
-     - 49.85 %
-   * - ckin duty at 10 MHz
-     - at least 43 %
-     - 49.77 %
-     - 50.03 %
-     - 49.57 %
+     - 48.82 to 51.17 %
+     - 48.90 to 51.18 %
+     - 48.70 to 51.14 %
    * - ckin duty at 2.5 MHz
-     - at most 54 %
-     - 49.59 %
-     - 49.69 %
-     - 49.49 %
-   * - Limiter and Schmitt delay
-     -
-     - 7.6 ns
-     - 8.7 ns
-     - 6.7 ns
+     - at most 52.5 %
+     - 48.89 to 51.19 %
+     - 48.94 to 51.20 %
+     - 48.77 to 51.17 %
    * - Rise minus fall delay
-     - 0.5 ns budget
-     - 0.00 ns
-     - -0.21 ns
-     - 0.26 ns
+     - -0.5 to 0.5 ns
+     - -0.11 ns
+     - -0.26 ns
+     - 0.13 ns
    * - Largest ckin edge move under ripple
-     - 0.5 ns budget
-     - 0.18 ns
+     - at most 0.5 ns
+     - 0.26 ns
+     - 0.33 ns
      - 0.25 ns
-     - 0.17 ns
+   * - Extra ckin edges under ripple
+     - 0
+     - 0
+     - 0
+     - 0
    * - Monoflop pulses from the ramp-high state
      - at least 3
      - 5
@@ -252,22 +317,187 @@ carrier and inside the supply range.
      - 100 %
      - 100 %
 
-5. Supply rejection
-===================
+The limiter's input-referred offset, taken from the duty spread over the
+samples, is about 1.8 mV (one sigma), or 5.4 to 5.6 mV at 3 sigma, against
+3 mV in the edge budget (failure note 3.7). The duty rows hold with it.
 
-The mirror gate and the cascode gate of the delay element are bypassed to vdd,
-so the mirror follows a supply step, and the cascoded output keeps the ramp
-current steady. The comparator's input pair sits in its own well tied to the
-tail, which keeps supply edges from coupling through the well into the ramp
-and vref. vref is filtered by 0.5 pF inside. The limiter's inputs sit on equal
-coupling and bias networks, so supply noise on the bias reaches both gates
-alike, and its loads follow vdd through the replica. The Schmitt trigger's
-hysteresis of about 0.35 V keeps ripple edges from making extra ``ckin`` edges.
+6. Delay element layout
+=======================
 
-6. Open items of this release
+fskd_delay is drawn by layout/fskd_delay.tcl from the kit's device
+generators (``make layout``). The three mirror legs and their cascodes sit
+in a common-centroid row with dummies, each leg in two halves. C1 and C2
+are interdigitated in ABBA order inside a ring of dummy units, C2 with its
+top plate on its floating node ``bot`` and the range switch beside it. The
+filter resistor and its bypass sit over the mirror's NWell on vdd.
+
+.. image:: fskd_delay_layout.png
+   :width: 600
+
+The block passes the kit's DRC deck with no error and matches its
+schematic in LVS (``signoff run signoff/fskd_delay.toml`` in ``make test``
+at 92bb173). Its area is 16975 um2. The table gives the extracted
+capacitances that set Td and its supply rejection.
+
+.. list-table:: Extracted wiring capacitance (``signoff extract``)
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Nodes
+     - Capacitance
+   * - ramp to vss
+     - 29.8 fF
+   * - bot to vss
+     - 8.4 fF
+   * - bot to ramp
+     - 11.2 fF
+   * - gatef to vss
+     - 4.5 fF
+   * - gate to vss
+     - 2.2 fF
+
+The block's own rows hold the ramp time to 0.4 V on its own (``delay``
+bench, 20 fF of route and a comparator input on the ramp).
+
+.. list-table:: Ramp time of the block alone (extracted, same run)
+   :header-rows: 1
+   :widths: 30 20 16 16 16
+
+   * - Figure
+     - Bound
+     - tt
+     - slow
+     - fast
+   * - 10 MHz range
+     - 97 to 135 ns
+     - 117.9 ns
+     - 129.0 ns
+     - 106.4 ns
+   * - 5 MHz range
+     - 202 to 280 ns
+     - 228.0 ns
+     - 250.1 ns
+     - 205.3 ns
+
+The project's own measure of two kit rules (``make rules``) gives 0.61 um
+as the largest distance from an N+ area outside an NWell to a substrate
+tie, against 20 um (LU.b), and no wide-metal spacing violation.
+
+7. Crossings of the ranges
+==========================
+
+Each block's shortest bench and demod were run once at the crossings of the
+specification's ranges with ``make crossings`` at b97f644 (``signoff sim``
+with ``--at``, and crossings/fskd_crossings.toml for the passives against
+the transistors). The crossings are slow at 85 C, fast at 1.08 V (with a
++100 mV step and ripple, so that the supply stays in its range), fast at
+0 C, ss devices with bcs resistors and MIM at 1.08 V and 0 C, and ff devices
+with wcs resistors and MIM at 1.32 V and 85 C. Td and the duty cycles come
+from 30 fixed-seed samples, the rest from nominal runs. Every row held at
+every crossing.
+
+.. list-table:: Figures at the crossings (delay element extracted, other blocks schematic)
+   :header-rows: 1
+   :widths: 26 14 14 14 14 14 14
+
+   * - Figure
+     - Bound
+     - slow, 85 C
+     - fast, 1.08 V
+     - fast, 0 C
+     - ss, bcs
+     - ff, wcs
+   * - Td, 10 MHz range
+     - 105 to 145 ns
+     - 141.0 to 144.3
+     - 116.0 to 118.7
+     - 114.9 to 117.7
+     - 117.2 to 120.0
+     - 137.9 to 141.1
+   * - Td, 5 MHz range
+     - 210 to 290 ns
+     - 260.8 to 267.0
+     - 213.1 to 218.2
+     - 213.0 to 218.2
+     - 216.0 to 221.3
+     - 256.4 to 262.7
+   * - Td move for a step, 10 MHz
+     - 3 %
+     - 2.04 %
+     - 2.09 %
+     - 1.71 %
+     - 2.46 %
+     - 1.23 %
+   * - Td move for a step, 5 MHz
+     - 3 %
+     - 1.49 %
+     - 1.54 %
+     - 1.28 %
+     - 1.81 %
+     - 0.95 %
+   * - ckin duty at 10 MHz, lowest
+     - at least 48 %
+     - 48.80 %
+     - 48.63 %
+     - 48.52 %
+     - 48.83 %
+     - 48.49 %
+   * - ckin duty at 2.5 MHz, highest
+     - at most 52.5 %
+     - 51.26 %
+     - 51.24 %
+     - 51.16 %
+     - 51.23 %
+     - 51.12 %
+   * - Rise minus fall delay
+     - -0.5 to 0.5 ns
+     - -0.24 ns
+     - -0.04 ns
+     - 0.04 ns
+     - -0.23 ns
+     - 0.12 ns
+   * - ckin edge move under ripple
+     - at most 0.5 ns
+     - 0.30 ns
+     - 0.23 ns
+     - 0.35 ns
+     - 0.36 ns
+     - 0.24 ns
+   * - Monoflop pulses, lowest clk peak
+     - 3, 95 %
+     - 5, 100 %
+     - 5, 100 %
+     - 5, 100 %
+     - 5, 100 %
+     - 5, 100 %
+   * - demod bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - demod sampling margin
+     - at least 5 ns
+     - 6.5 ns
+     - 17.2 ns
+     - 15.6 ns
+     - 18.3 ns
+     - 10.0 ns
+
+The narrowest ends are Td10 at slow and 85 C (0.7 ns inside 145 ns) and the
+sampling margin there (6.5 ns). The first run at fast and 1.08 V kept the
+fast corner's -100 mV step and so stepped the supply to 0.98 V, below its
+range, where the 10 MHz step move was 3.28 %. The run was repeated with the
+step inside the range (failure note 4.4).
+
+MISMATCH_SECTION
+
+9. Open items of this release
 =============================
 
-The following items are not built yet and stand in the project's pending list.
+The following items are not built yet and stand in the project's pending
+list.
 
 .. list-table::
    :header-rows: 1
@@ -277,14 +507,8 @@ The following items are not built yet and stand in the project's pending list.
      - State
    * - Real-number model and the model row
      - not built
-   * - Word logic, its testbench, reset test and flow
+   * - Word logic, its testbench, reset test and flow, with a frame of a
+       fixed number of words after which the search restarts
      - not built
-   * - Drawn delay element and its own configuration
-     - not drawn, Td is judged on the schematic with estimated wire loads
-   * - Planted faults (two circuit, one layout, one logic)
+   * - Planted faults in the model's td path and in the word logic
      - not built
-   * - Limiter offset
-     - estimated at about 6 mV at 3 sigma from the kit's matching
-       coefficients against 3 mV in the edge budget, ber5m with mismatch not run
-   * - Runs at the crossings of the ranges
-     - not run, except the latch bench at four crossings

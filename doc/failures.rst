@@ -110,8 +110,8 @@ its fix. Figures are from schematic runs at the corner named.
 2.13 Gate filter lengthened the power-up
    After vdd rises, gatef starts near vdd and settles through the 1 us
    filter, so Td is long for several microseconds. The first good bit now
-   comes at 4.0 us at tt, 7.4 us at slow and 2.8 us at fast (``powerup``,
-   schematic delay element), against 0.8 to 1.2 us before. The datasheet
+   comes at 3.8 us at tt, 6.2 us at slow and 2.0 us at fast (``powerup``,
+   delay element extracted), against 0.8 to 1.2 us before. The datasheet
    gives it as the power-up time.
 
 3. Limiter and Schmitt trigger
@@ -176,6 +176,11 @@ its fix. Figures are from schematic runs at the corner named.
    which for a carrier that starts at its peak left the coupling caps 100 mV
    off their steady charge. A second source in series holds the input at
    its mean for the operating point and steps to the peak in 1 ps.
+
+4.4 Crossing stepped the supply out of its range
+   The fast corner's step is -100 mV, so the crossing of fast devices at
+   1.08 V stepped the supply to 0.98 V, where tdstep gave 3.28 % on the
+   10 MHz range. The crossing now runs with a +100 mV step (2.09 %).
 
 5. Layout of the delay element
 ==============================

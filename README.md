@@ -28,26 +28,27 @@ stimulation microsystems" (Journal of Zhejiang University SCIENCE A, 2006), Meth
 
 ## 1. Results
 
-The table gives the worst figure over the tt, slow and fast corners for every row of the specification. All of
-them are schematic figures of the first-cut circuit with estimated wire loads, from `signoff sim
-signoff/fskd.toml BENCH --corner C` run once at each corner. Td comes from 30 fixed-seed mismatch samples a
-corner. doc/datasheet.rst has every corner.
+The table gives the worst figure over the tt, slow and fast corners for every row of the specification. The
+figures come from `make test` (`signoff run signoff/fskd.toml`) at commit 92bb173. The delay element is drawn and
+simulated from its extraction, and every other block from its schematic with estimated wire loads. Td comes from
+30 fixed-seed mismatch samples a corner. doc/datasheet.rst has every corner, the crossings and the mismatch runs.
 
-| row                                       | limit              | worst over corners | bench, kind           |
-|-------------------------------------------|--------------------|--------------------|-----------------------|
-| Td, 10 MHz range                          | 105 to 145 ns      | 113.2 to 136.9 ns  | td, schematic         |
-| Td, 5 MHz range                           | 210 to 290 ns      | 223.9 to 276.9 ns  | td, schematic         |
-| Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 0.88 %             | tdstep, schematic     |
-| Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 0.57 %             | tdstep, schematic     |
-| bit errors, 20 bits at 5 Mbps             | 0                  | 0                  | demod, schematic      |
-| bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0                  | ber5m, schematic      |
-| bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0                  | ber2m5, schematic     |
-| power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 83.0 µW (tt)       | power, schematic      |
-| model Td against transistors              | 4 %                | not built          | model                 |
-| logic bench, reset test, flow slack       | 0 failures, 0 ns   | not built          | logic, flow           |
+| row                                       | limit              | worst over corners | bench, kind                      |
+|-------------------------------------------|--------------------|--------------------|----------------------------------|
+| Td, 10 MHz range                          | 105 to 145 ns      | 115.4 to 143.2 ns  | td, delay element extracted      |
+| Td, 5 MHz range                           | 210 to 290 ns      | 212.3 to 266.6 ns  | td, delay element extracted      |
+| Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 2.16 % (fast)      | tdstep, delay element extracted  |
+| Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 1.54 % (fast)      | tdstep, delay element extracted  |
+| bit errors, 20 bits at 5 Mbps             | 0                  | 0                  | demod, delay element extracted   |
+| bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0                  | ber5m, delay element extracted   |
+| bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0                  | ber2m5, delay element extracted  |
+| power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 84.2 µW (tt)       | power, delay element extracted   |
+| model Td against transistors              | 4 %                | not built          | model                            |
+| logic bench, reset test, flow slack       | 0 failures, 0 ns   | not built          | logic, flow                      |
 
-The real-number model, the word logic and its flow, the drawn delay element and the planted faults are not
-built yet. They stand in signoff/pending with the limiter's mismatch run, which has not been done.
+The 1 % goal for the supply step is missed (2.16 % at fast), mostly because the mirror is drawn as split halves
+for its common-centroid row (doc/failures.rst, note 2.12). The real-number model, the word logic and its flow,
+and their two planted faults are not built yet and stand in signoff/pending.
 
 ## 2. Pins
 
@@ -58,15 +59,16 @@ The pins of `fskd_top` are listed below in subcircuit order.
 | vdd      | supply    | 1.08 to 1.32 V, shared with the stimulator's logic |
 | vss      | ground    | |
 | rf_in    | input     | FSK carrier, 100 mV peak from a 1 kΩ source, AC-coupled inside |
-| iref     | output    | 4 µA sunk by the bandgap, the pin sits between 0.32 and 0.73 V |
+| iref     | output    | 4 µA sunk by the bandgap, the pin sits between 0.32 and 0.73 V, at most 200 fF to vss |
 | vref     | input     | 0.4 V from the bandgap, through up to 10 kΩ, decoupled inside |
 | range_5m | input     | low for the 10 MHz range (5 Mbps), high for the 5 MHz range (2.5 Mbps) |
 | clk      | output    | recovered clock, high for Td from the first rising carrier edge of each bit |
 | data     | output    | changes on the falling edge of `clk` and is read on its next rising edge |
 
-Every pattern starts with at least four 1-bits, which align the monoflop, and ends with two more 1-bits, so
-that the last data bit is read. The input high-pass takes several microseconds to settle after the supply rises
-(section 3.3 of doc/datasheet.rst), which is longer than the preamble.
+Every pattern starts with at least five 1-bits, which align the monoflop from either alignment, and ends with two
+more 1-bits, so that the last data bit is read. After the supply rises, the input high-pass and the mirror's gate
+filter take several microseconds to settle (section 3.3 of doc/datasheet.rst), which is longer than the preamble.
+The `iref` pin and its route may carry at most 200 fF to vss.
 
 ## 3. Use
 
@@ -75,12 +77,23 @@ Two commands cover the normal work. Both run from the repository's root.
 | command     | what it does |
 |-------------|--------------|
 | `make demo` | simulates the whole circuit at tt on the demod pattern, prints its bit errors and plots carrier, `ckin`, `clk` and `data` into doc/demod_tt.png |
-| `make test` | what CI runs: the project's own tests, then `signoff run signoff/fskd.toml`, then the pending list |
+| `make test` | what CI runs: the layout of fskd_delay, the rule measure on it, the project's own tests, `signoff run` on signoff/fskd_delay.toml and signoff/fskd.toml, then the pending list |
 
-`make demo` needs gnuplot (Debian's gnuplot-nox). `make powerup CORNER=slow` runs the power-up bench at one corner.
-`signoff sim signoff/fskd.toml BENCH --corner tt` runs one bench at one corner while a block is worked on.
+The runs outside CI are make targets as well.
 
-![carrier, ckin, clk and data at tt](doc/demod_tt.png)
+| command                  | what it does |
+|--------------------------|--------------|
+| `make layout`            | draws fskd_delay with Magic into build/gds/ and plots doc/fskd_delay_layout.png |
+| `make rules`             | measures LU.b and the wide-metal spacing on the drawn block (tools/rules.py) |
+| `make crossings`         | the shortest benches and demod at the crossings of the ranges, logs in build/crossings/ |
+| `make mismatch`          | ber5m and ber2m5 with 10 fixed-seed samples at slow and fast, logs in build/mismatch/ |
+| `make powerup CORNER=C`  | the power-up bench at one corner |
+
+`make demo` needs gnuplot (Debian's gnuplot-nox). `signoff sim signoff/fskd.toml BENCH --corner tt` runs one bench
+at one corner while a block is worked on. The passive crossings use crossings/fskd_crossings.toml, which adds two
+corners to signoff/fskd.toml and is kept outside signoff/ so that CI does not take it.
+
+![carrier, ckin, clk and data at tt, from make demo at b97f644 with the delay element extracted](doc/demod_tt.png)
 
 ## 4. Sign-off
 
@@ -90,8 +103,11 @@ off. While rows, cells or faults are still open, the run ends with SIGNOFF OPEN 
 signoff/pending, and any miss that is not listed there ends it with SIGNOFF FAIL.
 
 CI (.ci/run) installs the packages it uses, runs `make test`, and ends with the count of the project's own tests.
-The own tests check the bit counter (tools/bitcount.tcl) against synthetic records with known answers. CI's wall
-time is recorded below.
+The own tests check the bit counter (tools/bitcount.tcl, bit errors and sampling margin) against synthetic records
+with known answers, the duty bench against stand-in limiters with a known duty cycle, and the rule measure
+(tools/rules.py) against small layouts drawn at test time. The sign-off plants two faults, a flip-flop clocked on
+the wrong edge (caught by demod) and a C2 unit wired to vss in the layout (caught by LVS). CI's wall time is
+recorded below.
 
 | run                                           | machine | wall time      |
 |-----------------------------------------------|---------|----------------|
@@ -108,8 +124,10 @@ The repository is laid out as follows.
 | folder     | contents |
 |------------|----------|
 | cells/     | one hand-written subcircuit a file, and fskd_top, which benches include |
-| benches/   | ngspice testbenches, and the fixture that the whole-circuit benches share |
-| tools/     | stimulus generator, bit counter and demo plot |
-| tests/     | the own tests, bench stimuli and counter records in tests/cases/ |
-| signoff/   | the configuration, the locked limits and the pending list |
+| layout/    | the Magic script that draws fskd_delay, its resistor-layer step and its plot |
+| benches/   | ngspice testbenches, the whole-circuit fixture and the timer fixture that they share |
+| tools/     | stimulus generator, bit counter, rule measure and demo plot |
+| tests/     | the own tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/   | both configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the passive crossings, run outside CI |
 | doc/       | datasheet, design review table and failure notes |
