@@ -491,7 +491,39 @@ fast corner's -100 mV step and so stepped the supply to 0.98 V, below its
 range, where the 10 MHz step move was 3.28 %. The run was repeated with the
 step inside the range (failure note 4.4).
 
-MISMATCH_SECTION
+8. Mismatch of the whole circuit
+================================
+
+ber5m and ber2m5 were run with 10 fixed-seed mismatch samples at slow and
+fast with ``make mismatch`` at b97f644 (delay element extracted, other
+blocks schematic). The table gives the bit errors and the range of the
+sampling margin over the samples.
+
+.. list-table:: Whole circuit with mismatch, 10 samples a corner
+   :header-rows: 1
+   :widths: 30 14 20 14 20
+
+   * - Bench
+     - errors, slow
+     - margin, slow
+     - errors, fast
+     - margin, fast
+   * - ber5m, 64 bits at 5 Mbps with ripple
+     - 0
+     - 4.43 to 8.02 ns
+     - 0
+     - 13.54 to 16.50 ns
+   * - ber2m5, 64 bits at 2.5 Mbps with ripple
+     - 0
+     - 30.47 to 38.02 ns
+     - 0
+     - 11.51 to 16.52 ns
+
+Every sample received every bit. One sample of ber5m at slow has a least
+margin of 4.43 ns, below the 5 ns that the own margin row holds on the
+nominal circuit, because the 0-bit's second f0 cycle falls shortly after the
+sample when both Td10 and the limiter's offset sit at their high ends. It
+stands in the pending list.
 
 9. Open items of this release
 =============================
