@@ -521,9 +521,9 @@ sampling margin over the samples.
 
 Every sample received every bit. One sample of ber5m at slow has a least
 margin of 4.43 ns, below the 5 ns that the own margin row holds on the
-nominal circuit, because the 0-bit's second f0 cycle falls shortly after the
-sample when both Td10 and the limiter's offset sit at their high ends. It
-stands in the pending list.
+nominal circuit. Its cause was not analysed beyond the corner: at slow Td10
+is longest, which leaves the least room before the falling ``ckin`` edge of a
+0-bit's second f0 cycle. It stands in the pending list.
 
 9. Open items of this release
 =============================
@@ -544,3 +544,5 @@ list.
      - not built
    * - Planted faults in the model's td path and in the word logic
      - not built
+   * - Sampling margin of ber5m at slow with mismatch
+     - 4.43 ns in one of 10 samples, against 5 ns (section 8), no bit error
