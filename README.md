@@ -113,9 +113,11 @@ recorded below.
 |-----------------------------------------------|---------|----------------|
 | `.ci/run` on a clean clone, SIGNOFF OPEN      | 8 cores | 709 s (12 min) |
 | `.ci/run` on a clean clone, SIGNOFF OPEN      | 8 cores | 801 s (13 min) |
+| `.ci/run` on a clean clone at 9aac3d8, delay element drawn, fskd_delay SIGNOFF PASS, fskd SIGNOFF OPEN | 8 cores | 793 s (13 min) |
 
-The first run's `signoff run` gave the same worst figure for every row as the table of section 1, and both runs ended
-with SIGNOFF OPEN because the items of signoff/pending are still open.
+The first two runs were of the first cut with every block on its schematic. The last run adds the layout, its DRC,
+LVS and extracted benches, the duty rows with 30 samples at each corner and both planted faults. It ended with
+SIGNOFF OPEN on signoff/fskd.toml because the items of signoff/pending are still open, and 51 own tests passed.
 
 ## 5. Files
 
