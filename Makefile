@@ -31,15 +31,14 @@ signoff:
 test:
 	@mkdir -p build
 	@$(MAKE) --no-print-directory layout > build/layout.log 2>&1; echo $$? > build/layout.status; tail -n 3 build/layout.log
-	@$(PYTHON_EXE) tools/rules.py build/gds/fskd_delay.gds > build/rules.log 2>&1; echo $$? > build/rules.status; cat build/rules.log
+	@$(MAKE) --no-print-directory rules > build/rules.log 2>&1; echo $$? > build/rules.status; cat build/rules.log
 	@tclsh tests/run_tests.tcl > build/unit.log 2>&1; echo $$? > build/unit.status; cat build/unit.log
 	@$(SIGNOFF) run signoff/fskd_delay.toml; echo $$? > build/signoff_delay.status
 	@$(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status
 	@echo "Pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
-	@for step in layout rules unit signoff_delay signoff; do \
-	    test "$$(cat build/$$step.status)" = 0 || echo "failed: $$step"; done
-	@tail -n 1 build/unit.log
-	@for step in layout rules unit signoff_delay signoff; do test "$$(cat build/$$step.status)" = 0 || exit 1; done
+	@status=0; for step in layout rules unit signoff_delay signoff; do \
+	    test "$$(cat build/$$step.status)" = 0 || { echo "failed: $$step"; status=1; }; done; \
+	    tail -n 1 build/unit.log; exit $$status
 
 # ------------------------------------------------------------------
 # Runs outside CI
@@ -65,20 +64,19 @@ crossings: $(foreach b,$(CROSS_RUNS),$(foreach x,slow_hot fast_low fast_cold ss_
 
 FORCE:
 
-build/crossings/%.slow_hot.log: FORCE
-	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner slow --at temp=85 --out build/crossings/$*.slow_hot > $@ 2>&1; echo "exit $$?" >> $@
+# Arguments of each crossing; the passive ones take their own corners.
+CROSS_slow_hot  := $(CONFIG) --corner slow --at temp=85
+CROSS_fast_low  := $(CONFIG) --corner fast --at vdd=1.08 --at vstep=0.1
+CROSS_fast_cold := $(CONFIG) --corner fast --at temp=0
+CROSS_ss_bcs    := crossings/$(CROSSINGS) --corner ss_bcs
+CROSS_ff_wcs    := crossings/$(CROSSINGS) --corner ff_wcs
 
-build/crossings/%.fast_low.log: FORCE
-	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner fast --at vdd=1.08 --at vstep=0.1 --out build/crossings/$*.fast_low > $@ 2>&1; echo "exit $$?" >> $@
+# BENCH.CROSSING gives the configuration, the bench, then the crossing's options.
+cross_options = $(CROSS_$(patsubst .%,%,$(suffix $(1))))
+cross_args    = $(firstword $(cross_options)) $(basename $(1)) $(wordlist 2,99,$(cross_options))
 
-build/crossings/%.fast_cold.log: FORCE
-	@mkdir -p $(@D); $(SIGNOFF) sim $(CONFIG) $* --corner fast --at temp=0 --out build/crossings/$*.fast_cold > $@ 2>&1; echo "exit $$?" >> $@
-
-build/crossings/%.ss_bcs.log: FORCE
-	@mkdir -p $(@D); $(SIGNOFF) sim crossings/$(CROSSINGS) $* --corner ss_bcs --out build/crossings/$*.ss_bcs > $@ 2>&1; echo "exit $$?" >> $@
-
-build/crossings/%.ff_wcs.log: FORCE
-	@mkdir -p $(@D); $(SIGNOFF) sim crossings/$(CROSSINGS) $* --corner ff_wcs --out build/crossings/$*.ff_wcs > $@ 2>&1; echo "exit $$?" >> $@
+build/crossings/%.log: FORCE
+	@mkdir -p $(@D); $(SIGNOFF) sim $(call cross_args,$*) --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
 
 mismatch:
 	@mkdir -p build/mismatch
