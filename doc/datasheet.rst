@@ -528,8 +528,8 @@ is longest, which leaves the least room before the falling ``ckin`` edge of a
 9. Open items of this release
 =============================
 
-The following items are not built yet and stand in the project's pending
-list.
+The following items are not built yet or not met, and stand in the
+project's pending list.
 
 .. list-table::
    :header-rows: 1
@@ -537,12 +537,185 @@ list.
 
    * - Item
      - State
-   * - Real-number model and the model row
-     - not built
-   * - Word logic, its testbench, reset test and flow, with a frame of a
-       fixed number of words after which the search restarts
-     - not built
-   * - Planted faults in the model's td path and in the word logic
+   * - Long model record (make model-ber), 10,000 bits of PRBS-9 at 5 and
+       2.5 Mbps with the ripple and seeded jitter from the noise estimates
      - not built
    * - Sampling margin of ber5m at slow with mismatch
      - 4.43 ns in one of 10 samples, against 5 ns (section 8), no bit error
+
+The noise estimates are in section 11. The model row at slow and fast is
+judged by the CI run of this release.
+
+10. Model, word logic and flow
+==============================
+
+10.1 Real-number model
+----------------------
+
+model/fskd_model.sv models the limiter as sign(rf_in - VOS) with its rise
+and fall delays, the Schmitt trigger on the limiter's output, the ramp as
+Td = C·VREF/IREF + t_fix on each range, the set-reset latch that fires on
+a rising ``ckin`` only when the comparator is clear, and the inverting
+falling-edge flip-flop. Its parameters come from block runs at the corner
+(tools/model.tcl): the ramp with the comparator on each range, started from
+the operating point (slope between 0.1 and 0.3 V, crossing of VREF and the
+comparator's delay), the latch with the flip-flop, and the limiter with the
+Schmitt trigger at 10 and 5 MHz. An offset moves the rising and falling
+crossings apart in proportion to 1/f, so the two frequencies separate VOS
+from the gate delays. The model then runs on the td bench's stimulus and
+is compared with the transistor deck benches/td.sp at the same corner.
+
+The parameters at tt are listed below, from ``signoff sim signoff/fskd.toml
+model --corner tt`` (delay element extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 40
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - C10, C5
+     - 1.201, 2.309 pF
+     - ramp capacitance of each range, from the slope
+   * - T_START10, T_START5
+     - 0.73, 0.25 ns
+     - clk rising to the ramp's straight-line start
+   * - T_COMP10, T_COMP5
+     - 7.36, 7.53 ns
+     - ramp at VREF to trip rising
+   * - T_SET, T_LATCH, T_CQ
+     - 0.49, 0.38, 0.35 ns
+     - latch set, latch reset and flip-flop delays
+   * - T_RISE, T_FALL, VOS
+     - 8.35, 8.48 ns, 0.66 mV
+     - limiter and Schmitt trigger
+
+The model's Td at tt is 128.59 ns on the 10 MHz range and 239.04 ns on the
+5 MHz range, against 128.65 ns and 239.12 ns on transistors, an error of
+0.05 % against the 4 % limit. The planted fault of a reset switch drawn
+with a 16 um channel (its block runs start from empty capacitors) moved
+the error to 6.97 % at tt in a run made while building it.
+
+10.2 Word logic
+---------------
+
+rtl/fskd_sync.sv frames the demodulated bits. It is clocked by ``clk`` and
+reads ``data`` on the rising edge, which carries the bit before. After four
+1-bits and a 0 start bit it raises ``locked`` and delivers WORDS words of
+8 bits, most significant bit first. After the last word ``locked`` falls
+and the search starts again, so each frame is framed by its own preamble.
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 55
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - recovered clock from the demodulator
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - data
+     - in
+     - demodulated data
+   * - locked
+     - out
+     - high from the start bit's clock through the last word's
+       word_valid cycle
+   * - word[7:0]
+     - out
+     - last complete word
+   * - word_valid
+     - out
+     - high for one clock when ``word`` is new
+
+The testbench benches/logic/tb_fskd_sync.sv drives the logic through the
+model at tt (model/fskd_params_tt.svh, written by make model-params). It
+covers aligned and misaligned starts, two frames back to back and with idle
+bits between, false preambles inside payloads, eight frames of seeded
+random payloads, and two frames on the 5 MHz range at 2.5 Mbps. It gave 0
+failures, and the Icarus reset test gave 0 unknown output bits
+(``signoff sim signoff/fskd.toml logic``). The planted slip of a frame that
+ends one word late gave 68 failures in a run made while building the
+testbench.
+
+10.3 Flow
+---------
+
+tools/flow.tcl takes the word logic through the kit's OpenROAD flow on
+ihp-sg13g2 with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty,
+a 5 % derate, a 200 ns clock that is high for at most 145 ns, and data
+launched on the falling edge. The routed block has 98 instances before
+fill. The worst slack was 0.379 ns at slow and 0.158 ns at fast (hold, on
+the outputs with a 0 ns minimum delay), with 0 routing, antenna and
+electrical violations (``signoff sim signoff/fskd.toml flow``).
+
+11. Noise and start-up
+======================
+
+ngspice has no periodic noise analysis, so these figures are estimates
+from .noise at a DC operating point, integrated from 1 kHz to 10 GHz
+(``make noise``, benches noise_limiter, noise_comp and noise_mirror, delay
+element extracted, other blocks schematic). The limiter's noise is
+referred to rf_in through its gain at the carrier and divided by the
+carrier's slope at the crossing (2πfA, A = 100 mV). The comparator's noise
+is referred to its input at the trip point and divided by the ramp's
+slope. The mirror's current noise is integrated as charge over the ramp
+time. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Estimate
+     - tt
+     - slow
+     - fast
+   * - limiter input noise at 5 MHz, uV rms
+     - 140
+     - 128
+     - 167
+   * - ckin edge jitter at 5 MHz, ps rms
+     - 44.6
+     - 40.6
+     - 53.1
+   * - ckin edge jitter at 10 MHz, ps rms
+     - 24.9
+     - 23.2
+     - 29.2
+   * - comparator input noise, uV rms
+     - 88
+     - 83
+     - 104
+   * - Td jitter from the comparator, 10 / 5 MHz range, ps rms
+     - 26 / 51
+     - 27 / 53
+     - 28 / 54
+   * - Td jitter from the mirror, 10 / 5 MHz range, ps rms
+     - 91 / 148
+     - 97 / 161
+     - 83 / 133
+   * - share of the rhigh bias resistors in the limiter's noise, %
+     - 25
+     - 25
+     - 23
+   * - share of the gate filter resistor XRF in the mirror's noise, %
+     - 39
+     - 43
+     - 31
+
+The poly resistors make noise in the kit's models. ngspice 45 prints wrong
+per-device totals for these devices in its noise summary, so the benches
+add each resistor's own noise sources. Every jitter figure is below
+0.2 ns against a sampling margin of at least 5 ns.
+
+No block has feedback around an amplifier or a self-biased reference.
+Every bias comes from the ``iref`` pin through mirrors, so there is no
+second operating point to start from and no loop to compensate. The
+power-up bench gives the first good bit after 3.8, 6.2 and 2.0 us at tt,
+slow and fast (section 3.3).

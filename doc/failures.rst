@@ -210,3 +210,23 @@ its fix. Figures are from schematic runs at the corner named.
 5.5 gatef shorted to vss
    With a shorter XRF, its bottom strap crossed the vss strap to XRC and LVS
    found gatef on vss. The strap was rerouted clear of it for any length.
+
+6. Model and word logic
+=======================
+
+6.1 Inverted flip-flop output in the model
+   The first model copied ckin to data. The flip-flop's output is inverted,
+   because ckin is low at Td in a 1-bit, so the latch block run found no
+   data edge. The model now stores the inverse of ckin.
+
+6.2 Crossing placed in the past
+   The limiter interpolated each crossing from the last change of rf_in. A
+   carrier that was held still and then started put the crossing before the
+   present, Icarus dropped the negative delay, and the first clock edge was
+   lost. A crossing after a pause of more than 1 ns is now placed at the
+   present time.
+
+6.3 Weak reset switch in the planted fault
+   The first drawing of the 16 um reset switch in its original place shorted
+   rst and ramp to vss through the longer ring. The fault's patch places it
+   left of the block, and LVS matches its schematic.

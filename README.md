@@ -43,12 +43,12 @@ simulated from its extraction, and every other block from its schematic with est
 | bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0                  | ber5m, delay element extracted   |
 | bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0                  | ber2m5, delay element extracted  |
 | power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 84.2 µW (tt)       | power, delay element extracted   |
-| model Td against transistors              | 4 %                | not built          | model                            |
-| logic bench, reset test, flow slack       | 0 failures, 0 ns   | not built          | logic, flow                      |
+| model Td against transistors              | 4 %                | 0.05 % (tt)        | model, delay element extracted   |
+| logic bench, reset test, flow slack       | 0 failures, 0 ns   | 0, 0, 0.158 ns     | logic, flow                      |
 
 The 1 % goal for the supply step is missed (2.16 % at fast), mostly because the mirror is drawn as split halves
-for its common-centroid row (doc/failures.rst, note 2.12). The real-number model, the word logic and its flow,
-and their two planted faults are not built yet and stand in signoff/pending.
+for its common-centroid row (doc/failures.rst, note 2.12). The model row at slow and fast is judged by CI; the
+long model record (make model-ber) is not built yet and stands in signoff/pending.
 
 ## 2. Pins
 
