@@ -543,8 +543,7 @@ project's pending list.
    * - Sampling margin of ber5m at slow with mismatch
      - 4.43 ns in one of 10 samples, against 5 ns (section 8), no bit error
 
-The noise estimates are in section 11. The model row at slow and fast is
-judged by the CI run of this release.
+The noise estimates are in section 11.
 
 10. Model, word logic and flow
 ==============================
@@ -593,7 +592,39 @@ model --corner tt`` (delay element extracted, other blocks schematic).
 
 The model's Td at tt is 128.59 ns on the 10 MHz range and 239.04 ns on the
 5 MHz range, against 128.65 ns and 239.12 ns on transistors, an error of
-0.05 % against the 4 % limit. The planted fault of a reset switch drawn
+0.05 % against the 4 % limit. The CI run at 2056f3d (.ci/run on a clean
+clone) gave the errors listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 20 20 15
+
+   * - Corner
+     - Td10 model, ns
+     - Td10 transistors, ns
+     - Td5 model, ns
+     - Td5 transistors, ns
+     - error, %
+   * - tt
+     - 128.59
+     - 128.65
+     - 239.04
+     - 239.13
+     - 0.050
+   * - slow
+     - 141.49
+     - 141.56
+     - 263.54
+     - 263.65
+     - 0.052
+   * - fast
+     - 116.80
+     - 116.87
+     - 215.06
+     - 215.14
+     - 0.059
+
+The planted fault of a reset switch drawn
 with a 16 um channel (its block runs start from empty capacitors) moved
 the error to 6.97 % at tt in a run made while building it.
 

@@ -43,7 +43,7 @@ simulated from its extraction, and every other block from its schematic with est
 | bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0                  | ber5m, delay element extracted   |
 | bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0                  | ber2m5, delay element extracted  |
 | power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 84.2 µW (tt)       | power, delay element extracted   |
-| model Td against transistors              | 4 %                | 0.05 % (tt)        | model, delay element extracted   |
+| model Td against transistors              | 4 %                | 0.059 % (fast)     | model, delay element extracted   |
 | logic bench, reset test, flow slack       | 0 failures, 0 ns   | 0, 0, 0.158 ns     | logic, flow                      |
 
 The 1 % goal for the supply step is missed (2.16 % at fast), mostly because the mirror is drawn as split halves
@@ -105,8 +105,9 @@ signoff/pending, and any miss that is not listed there ends it with SIGNOFF FAIL
 CI (.ci/run) installs the packages it uses, runs `make test`, and ends with the count of the project's own tests.
 The own tests check the bit counter (tools/bitcount.tcl, bit errors and sampling margin) against synthetic records
 with known answers, the duty bench against stand-in limiters with a known duty cycle, and the rule measure
-(tools/rules.py) against small layouts drawn at test time. The sign-off plants two faults, a flip-flop clocked on
-the wrong edge (caught by demod) and a C2 unit wired to vss in the layout (caught by LVS). CI's wall time is
+(tools/rules.py) against small layouts drawn at test time. The sign-off plants four faults: a flip-flop clocked on
+the wrong edge (caught by demod), a C2 unit wired to vss in the layout (caught by LVS), a reset switch drawn with
+a 16 um channel (caught by the model row) and a frame that ends one word late (caught by the logic testbench). CI's wall time is
 recorded below.
 
 | run                                           | machine | wall time      |
@@ -114,6 +115,7 @@ recorded below.
 | `.ci/run` on a clean clone, SIGNOFF OPEN      | 8 cores | 709 s (12 min) |
 | `.ci/run` on a clean clone, SIGNOFF OPEN      | 8 cores | 801 s (13 min) |
 | `.ci/run` on a clean clone at 9aac3d8, delay element drawn, fskd_delay SIGNOFF PASS, fskd SIGNOFF OPEN | 8 cores | 793 s (13 min) |
+| `.ci/run` on a clean clone at 2056f3d, with model, logic and flow, both configurations SIGNOFF PASS | 8 cores | 903 s (15 min) |
 
 The first two runs were of the first cut with every block on its schematic. The last run adds the layout, its DRC,
 LVS and extracted benches, the duty rows with 30 samples at each corner and both planted faults. It ended with
