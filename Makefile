@@ -7,7 +7,7 @@ CONFIG  := signoff/fskd.toml
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all stim unit signoff test demo powerup model-params noise crossings mismatch clean FORCE
+.PHONY: all stim unit signoff test demo powerup model-params model-ber noise plots crossings mismatch clean FORCE
 
 all: test
 
@@ -62,6 +62,15 @@ model-params:
 
 noise:
 	tclsh tools/noise.tcl
+
+# Long records of the model at every corner, with its jitter from make noise.
+model-ber: noise
+	tclsh tools/model_ber.tcl
+	gnuplot -e "folder='build/model_ber'; out='doc/model_margin.png'" tools/model_margin.gp
+
+# Datasheet plots from the last make test and make mismatch.
+plots:
+	tclsh tools/plots.tcl
 
 # ------------------------------------------------------------------
 # Crossings of the ranges and mismatch of the whole circuit

@@ -104,6 +104,13 @@ section 4. C1 and C2 are five 222 fF MIM units each.
      - 4.1 ns
      - 3.9 ns
 
+The waveforms below come from ``make demo`` at b97f644 (demod bench at tt, delay
+element extracted). The carrier starts misaligned in idle 0-bits, and the
+preamble aligns ``clk`` to the bits.
+
+.. image:: demod_tt.png
+   :width: 600
+
 3.2 Data framing
 ----------------
 
@@ -158,69 +165,122 @@ is still settling then.
 The table gives every row of the specification at each corner. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and MIM at wcs) and
 fast (ff, 1.32 V, 85 C, resistors and MIM at bcs). The figures come from
-``make test`` (``signoff run signoff/fskd.toml``) at 92bb173, with the
-delay element extracted and every other block from its schematic with
-estimated wire loads. Td comes from 30 fixed-seed mismatch samples at each
-corner, and its range over the samples is given.
+``make test`` (``signoff run signoff/fskd.toml``) in the CI run at 2056f3d,
+whose circuits are those of 92bb173. Td comes from 30 fixed-seed mismatch
+samples at each corner, and its range over the samples is given. The last
+column gives what was simulated: "extracted" means the delay element from
+its extraction with every other block from its schematic and estimated
+wire loads, and "model" means the real-number model of section 10.
 
-.. list-table:: Rows of the specification (delay element extracted, other blocks schematic)
+.. list-table:: Rows of the specification
    :header-rows: 1
-   :widths: 30 16 18 18 18
+   :widths: 26 14 15 15 15 15
 
    * - Row
      - Limit
      - tt
      - slow
      - fast
+     - Kind
    * - Td, 10 MHz range
      - 105 to 145 ns
      - 127.0 to 130.1 ns
      - 139.8 to 143.2 ns
      - 115.4 to 118.1 ns
+     - extracted
    * - Td, 5 MHz range
      - 210 to 290 ns
      - 236.0 to 241.7 ns
      - 260.2 to 266.6 ns
      - 212.3 to 217.4 ns
+     - extracted
    * - Td move for a 100 mV step, 10 MHz
      - 3 % (1 % goal)
      - 1.26 %
      - 1.82 %
      - 2.16 %
+     - extracted
    * - Td move for a 100 mV step, 5 MHz
      - 3 % (1 % goal)
      - 0.99 %
      - 1.35 %
      - 1.54 %
+     - extracted
    * - Bit errors, demod (20 bits, clean supply)
      - 0
      - 0
      - 0
      - 0
+     - extracted
    * - Bit errors, 64-bit PRBS-7 at 5 Mbps with ripple
      - 0
      - 0
      - 0
      - 0
+     - extracted
    * - Bit errors, 64-bit PRBS-7 at 2.5 Mbps with ripple
      - 0
      - 0
      - 0
      - 0
+     - extracted
+   * - Bit errors, 10220-bit PRBS-9 at 5 Mbps with ripple and noise
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - Bit errors, 10220-bit PRBS-9 at 2.5 Mbps with ripple and noise
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
    * - Power, 10 MHz range at 5 Mbps
      - 150 uW at tt
      - 84.2 uW
      -
      -
+     - extracted
    * - Model Td against transistors
      - 4 %
-     - not built
-     - not built
-     - not built
+     - 0.050 %
+     - 0.052 %
+     - 0.059 %
+     - model and extracted
 
-The worst ends of the Td windows are Td10 at slow, 1.8 ns (1.3 %) inside
-145 ns, and Td5 at fast, 2.3 ns (1.1 %) inside 210 ns. The 1 % goal for the supply step is missed at every corner on the
-10 MHz range and at slow and fast on the 5 MHz range (failure note 2.12).
+The long model records come from ``make model-ber`` (section 10.2). The
+table below gives the margin of each row at its worst end.
+
+.. list-table:: Margins at the ends of each row (same runs)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - Low end
+     - High end
+   * - Td, 10 MHz range
+     - 10.4 ns above 105 ns (fast)
+     - 1.8 ns below 145 ns (slow)
+   * - Td, 5 MHz range
+     - 2.3 ns above 210 ns (fast)
+     - 23.4 ns below 290 ns (slow)
+   * - Td move for a step
+     -
+     - 0.84 % below 3 % (10 MHz, fast)
+   * - Power
+     -
+     - 65.8 uW below 150 uW
+   * - Model Td against transistors
+     -
+     - 3.94 % below 4 % (fast)
+
+The 1 % goal for the supply step is missed at every corner on the 10 MHz
+range and at slow and fast on the 5 MHz range (failure note 2.12). The
+plot gives Td of every sample at each corner with the limits.
+
+.. image:: td_corners.png
+   :width: 600
 
 The supply step is the corner's signed vstep (+100 mV at tt and slow, -100 mV
 at fast) with a 1 ns edge. Each range takes four steps, two of them 2 ns
@@ -234,7 +294,7 @@ The sampling margin is the least time, over the counted bits, from the
 sampling edge of ``clk`` to the nearest ``ckin`` edge. Its own rows hold it
 at 5 ns or more.
 
-.. list-table:: Sampling margin (same run)
+.. list-table:: Sampling margin (same run, extracted)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -259,13 +319,18 @@ In demod the carrier enters on a negative half-wave 50 ns before a mid-bit
 edge of six idle 0-bits, so the monoflop fires on mid-bit edges until the
 preamble realigns it. The first preamble 1-bit got no clock at every corner.
 
+The plot adds the 10 mismatch samples of ber5m and ber2m5 at slow and fast
+from section 8 to the nominal figures (``make plots``).
+
+.. image:: sampling_margin.png
+   :width: 600
+
 5. Block figures
 ================
 
 The table gives the own rows of the blocks from the same run. The duty
-cycles come from 30 fixed-seed samples at each corner (tt from ``make
-test`` at 92bb173, slow and fast from ``signoff sim signoff/fskd.toml duty
---corner C`` at b97f644), and the range over the samples is given.
+cycles come from 30 fixed-seed samples at each corner, and the range over
+the samples is given.
 
 .. list-table:: Block figures (schematic)
    :header-rows: 1
@@ -564,6 +629,17 @@ crossings apart in proportion to 1/f, so the two frequencies separate VOS
 from the gate delays. The model then runs on the td bench's stimulus and
 is compared with the transistor deck benches/td.sp at the same corner.
 
+The ramp is integrated in steps of 0.1 ns, so that the supply can change
+its slope on the way. The supply enters as its move from VDD (``dvdd``).
+A step while the ramp runs puts a charge Q_JUMP per volt on the ramp, and
+it drives an excess ramp current K_IDYN per volt that decays through the
+mirror's gate filter with TAU_GATE. These three terms come from the 10 MHz
+ramp of the same corner stepped 4 ns and 60 ns after its release and 300 ns
+before it (model/char_step.sp), each read 100 ns after the release. The
+slow terms, the change of the limiter delays (K_RISE, K_FALL), of the ramp
+current (K_IRAMP) and of the fixed delays (K_FIX) per volt, come from the
+model bench run a second time at vdd + vstep (``make model-ber``).
+
 The parameters at tt are listed below, from ``signoff sim signoff/fskd.toml
 model --corner tt`` (delay element extracted, other blocks schematic).
 
@@ -628,7 +704,147 @@ The planted fault of a reset switch drawn
 with a 16 um channel (its block runs start from empty capacitors) moved
 the error to 6.97 % at tt in a run made while building it.
 
-10.2 Word logic
+10.2 Long record
+----------------
+
+``make model-ber`` runs the model at every corner on 10220 bits of PRBS-9
+(20 periods) after the five-bit preamble, at 5 Mbps on the 10 MHz range
+and at 2.5 Mbps on the 5 MHz range, with the benches' 100 mV square ripple
+of period 271 ns. Noise enters as fixed-seed random terms sized from the
+estimates of section 11, never from trnoise. Each ``ckin`` edge moves by
+the limiter's input noise (the larger of its 5 and 10 MHz figures) divided
+by the carrier's slope at the crossing, and each Td by the comparator's and
+the mirror's jitter added in rms. The model's parameters come from the
+model bench at the corner's supply and at vdd + vstep, both run by the
+target. The run below was made at 1ed4d3c with the model and model bench
+of this release (model, with its block runs on the extracted delay element
+and the other blocks' schematics).
+
+.. list-table:: Supply and noise terms of the model
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - tt
+     - slow
+     - fast
+   * - K_RISE, K_FALL, ns/V
+     - -1.30, -2.19
+     - -2.47, -3.53
+     - -0.68, -1.26
+   * - K_IRAMP, 1/V
+     - 0.0009
+     - 0.0042
+     - 0.0035
+   * - K_FIX, ns/V
+     - -2.32
+     - -15.15
+     - -1.39
+   * - K_IDYN, 1/V
+     - 0.087
+     - 0.066
+     - 0.145
+   * - TAU_GATE, ns
+     - 397
+     - 471
+     - 277
+   * - Q_JUMP, fC/V
+     - 20.0
+     - 18.7
+     - 43.2
+   * - limiter input noise, uV rms
+     - 156.5
+     - 146.0
+     - 183.4
+   * - Td jitter, 10 / 5 MHz range, ps rms
+     - 94.5 / 156.9
+     - 101.0 / 169.9
+     - 87.8 / 143.1
+
+The supply terms were checked against the transistors in the same run.
+At vdd + vstep the model's Td is within 0.14 %, 0.22 % and 0.12 % of the td
+deck at tt, slow and fast. On the tdstep bench's steps the model gives the
+moves below, against the ``tdstep`` rows of section 4 (extracted).
+
+.. list-table:: Td move for a 100 mV step, model against transistors
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Range
+     - tt
+     - slow
+     - fast
+   * - 10 MHz, model / extracted
+     - 1.22 / 1.26 %
+     - 1.91 / 1.82 %
+     - 2.26 / 2.16 %
+   * - 5 MHz, model / extracted
+     - 1.00 / 0.99 %
+     - 1.33 / 1.35 %
+     - 1.57 / 1.54 %
+
+The model was also run on the benches' own 64-bit PRBS-7 records with the
+ripple and without noise. Its sampling margin is 0.1 to 1.2 ns above that
+of the transistors (section 4), with no bit error.
+
+.. list-table:: Long records of the model, 10220 bits each
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Record
+     - Bit errors
+     - Least margin
+     - Mean margin
+     - 64-bit margin, model
+     - 64-bit margin, extracted
+   * - tt, 5 Mbps
+     - 0
+     - 19.50 ns
+     - 25.11 ns
+     - 19.73 ns
+     - 19.50 ns
+   * - slow, 5 Mbps
+     - 0
+     - 6.65 ns
+     - 25.14 ns
+     - 6.82 ns
+     - 6.59 ns
+   * - fast, 5 Mbps
+     - 0
+     - 15.15 ns
+     - 17.46 ns
+     - 15.34 ns
+     - 14.94 ns
+   * - tt, 2.5 Mbps
+     - 0
+     - 38.23 ns
+     - 39.78 ns
+     - 38.75 ns
+     - 37.54 ns
+   * - slow, 2.5 Mbps
+     - 0
+     - 34.32 ns
+     - 50.24 ns
+     - 34.80 ns
+     - 34.38 ns
+   * - fast, 2.5 Mbps
+     - 0
+     - 13.60 ns
+     - 15.93 ns
+     - 13.99 ns
+     - 13.91 ns
+
+Every bit of every record was received. The least margin of the long
+records is 0.2 to 0.5 ns below that of the quiet 64-bit records, which
+have no noise and meet the ripple at fewer phases. The least margin is a
+0-bit at slow on the 5 Mbps range, as on the transistors. The model has no
+mismatch, so the mismatch samples of section 8 are not covered by these
+records. The plot gives the margin of every bit.
+
+.. image:: model_margin.png
+   :width: 600
+
+10.3 Word logic
 ---------------
 
 rtl/fskd_sync.sv frames the demodulated bits. It is clocked by ``clk`` and
@@ -675,7 +891,7 @@ failures, and the Icarus reset test gave 0 unknown output bits
 ends one word late gave 68 failures in a run made while building the
 testbench.
 
-10.3 Flow
+10.4 Flow
 ---------
 
 tools/flow.tcl takes the word logic through the kit's OpenROAD flow on

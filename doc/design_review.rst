@@ -226,16 +226,18 @@ shows.
        word logic sees three 1-bits and does not lock.
      - Every pattern has five 1-bits of preamble, and the word logic keeps
        its four-bit lock rule. The datasheet states the five bits.
-     - ``demod`` with its misaligned start at every corner; the word logic's
-       testbench once it is built (pending)
+     - ``demod`` with its misaligned start at every corner, and the word
+       logic's testbench with aligned and misaligned starts (row
+       logic_bench)
    * - R2-2
      - second frame misframed
      - The word logic had no end of frame, so a second pattern without a
        reset between them is delivered shifted.
      - The word logic delivers a fixed number of words a frame, then drops
        ``locked`` and searches for the next preamble.
-     - not built yet: the word logic and its testbench with two frames in a
-       row (pending)
+     - the word logic's testbench with two frames back to back and with
+       idle bits between (row logic_bench), and the planted fault
+       frame_one_word_late
    * - R2-3
      - supply step misses td_step on chip
      - The bench's ``iref`` sink had no capacitance, which hid the charge

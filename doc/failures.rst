@@ -230,3 +230,11 @@ its fix. Figures are from schematic runs at the corner named.
    The first drawing of the 16 um reset switch in its original place shorted
    rst and ramp to vss through the longer ring. The fault's patch places it
    left of the block, and LVS matches its schematic.
+
+6.4 Limiter delay shorter than the carrier's time step
+   A model record case with zero limiter delay lost half its clocks. The
+   crossing is found one carrier sample late and placed back by
+   interpolation, so a delay shorter than that sample scheduled ckin in
+   the past, which Icarus does not do. The model now stops with an error
+   when a limiter or comparator delay would end before the present time,
+   and the record cases use a 1 ns limiter delay.

@@ -15,12 +15,15 @@ module fskd_model_regen #(
     parameter real VOS       = 0.0,     // limiter offset referred to rf_in
     parameter real T_RISE    = 1.0,     // rf_in crossing up to ckin rising
     parameter real T_FALL    = 1.0,     // rf_in crossing down to ckin falling
+    parameter real K_RISE    = 0.0,     // T_RISE change per volt of supply (ns/V)
+    parameter real K_FALL    = 0.0,     // T_FALL change per volt of supply (ns/V)
     parameter real VT_HIGH   = 0.7,     // Schmitt thresholds on lim
     parameter real VT_LOW    = 0.5,
-    parameter real JITTER_PS = 0.0,     // rms edge jitter from the limiter's noise
+    parameter real VN_UV     = 0.0,     // limiter noise referred to rf_in, rms
     parameter int  SEED      = 1
 ) (
     input  real  rf_in,
+    input  real  dvdd,     // supply's move from VDD
     output logic ckin
 );
 
@@ -28,7 +31,9 @@ module fskd_model_regen #(
     real v_last;
     real t_last;
     real t_cross;
+    real slope;
     real jitter;
+    real delay;
     int  seed;
     bit  above;
 
@@ -46,15 +51,19 @@ module fskd_model_regen #(
         if ((rf_in > VOS) != above) begin
             above   = rf_in > VOS;
             // A carrier that was held still crosses now, not somewhere since its last change.
-            if ($realtime - t_last > 1.0)
+            // The edge jitter is the input noise over the carrier's slope.
+            if ($realtime - t_last > 1.0) begin
                 t_cross = $realtime;
-            else
+                jitter  = 0.0;
+            end else begin
                 t_cross = t_last + ($realtime - t_last) * (VOS - v_last) / (rf_in - v_last);
-            jitter  = 1.0e-3 * JITTER_PS * $dist_normal(seed, 0, 1000) / 1000.0;
-            if (above)
-                lim <= #(t_cross + T_RISE + jitter - $realtime) VDD;
-            else
-                lim <= #(t_cross + T_FALL + jitter - $realtime) 0.0;
+                slope   = (rf_in - v_last) / ($realtime - t_last);
+                jitter  = 1.0e-6 * VN_UV / (slope > 0.0 ? slope : -slope) * $dist_normal(seed, 0, 1000) / 1000.0;
+            end
+            delay = t_cross + (above ? T_RISE + K_RISE * dvdd : T_FALL + K_FALL * dvdd) + jitter - $realtime;
+            if (delay < 0.0)
+                $fatal(1, "limiter delay ends before the carrier sample that found the crossing");
+            lim <= #(delay) (above ? VDD : 0.0);
         end
         v_last = rf_in;
         t_last = $realtime;
@@ -74,33 +83,46 @@ endmodule
 // Monoflop timer and data flip-flop
 // ------------------------------------------------------------------
 module fskd_model_timer #(
-    parameter real IREF       = 4.0,    // reference current
-    parameter real VREF       = 0.4,    // comparator threshold
-    parameter real C10        = 1.2,    // ramp capacitance, C1, from the slope
-    parameter real C5         = 2.4,    // ramp capacitance, C1 + C2, from the slope
-    parameter real T_SET      = 0.5,    // ckin rising to clk rising
-    parameter real T_START10  = 0.3,    // clk rising to the ramp's straight-line start
-    parameter real T_START5   = 0.3,
-    parameter real T_COMP10   = 7.0,    // ramp at VREF to trip rising
-    parameter real T_COMP5    = 7.0,
-    parameter real T_LATCH    = 0.3,    // trip rising to clk falling
-    parameter real T_CLEAR    = 3.0,    // trip rising to trip falling, through the reset
-    parameter real T_CQ       = 0.3,    // clk falling to data
-    parameter real JITTER_PS  = 0.0,    // rms Td jitter from the comparator's noise
-    parameter int  SEED       = 2
+    parameter real IREF        = 4.0,     // reference current
+    parameter real VREF        = 0.4,     // comparator threshold
+    parameter real C10         = 1.2,     // ramp capacitance, C1, from the slope
+    parameter real C5          = 2.4,     // ramp capacitance, C1 + C2, from the slope
+    parameter real T_SET       = 0.5,     // ckin rising to clk rising
+    parameter real T_START10   = 0.3,     // clk rising to the ramp's straight-line start
+    parameter real T_START5    = 0.3,
+    parameter real T_COMP10    = 7.0,     // ramp at VREF to trip rising
+    parameter real T_COMP5     = 7.0,
+    parameter real T_LATCH     = 0.3,     // trip rising to clk falling
+    parameter real T_CLEAR     = 3.0,     // trip rising to trip falling, through the reset
+    parameter real T_CQ        = 0.3,     // clk falling to data
+    parameter real K_IRAMP     = 0.0,     // relative ramp current change per volt of supply
+    parameter real K_IDYN      = 0.0,     // relative excess ramp current per volt of supply step
+    parameter real TAU_GATE    = 400.0,   // decay of the excess current through the gate filter
+    parameter real Q_JUMP      = 0.0,     // charge into the ramp per volt of supply step (pC/V)
+    parameter real K_FIX       = 0.0,     // t_fix change per volt of supply, taken at the trip (ns/V)
+    parameter real JITTER10_PS = 0.0,     // rms Td jitter from the noise, each range
+    parameter real JITTER5_PS  = 0.0,
+    parameter int  SEED        = 2
 ) (
     input  logic ckin,
     input  logic range_5m,
+    input  real  dvdd,     // supply's move from VDD
     output logic clk,
     output logic data
 );
 
+    // The ramp is integrated in steps of DT, so a supply ripple changes its slope on the way.
+    localparam real DT = 0.1;
+
     real c_ramp;
     real t_start;
     real t_comp;
-    real t_ramp;
-    real t_trip;
+    real slope;
+    real v_ramp;
+    real dvdd_seen;
+    real t_cross;
     real jitter;
+    real delay;
     int  seed;
     bit  trip;
 
@@ -111,18 +133,60 @@ module fskd_model_timer #(
         seed = SEED;
     end
 
+    // gate filter of the mirror, settled at time zero
+    real gate_from;
+    real gate_to;
+    real t_gate;
+
+    function automatic real dvdd_gate(input real t);
+        dvdd_gate = gate_to + (gate_from - gate_to) * $exp(-(t - t_gate) / TAU_GATE);
+    endfunction
+
+    initial begin
+        #0;
+        gate_from = dvdd;
+        gate_to   = dvdd;
+        t_gate    = 0.0;
+    end
+
+    always @(dvdd) begin
+        gate_from = dvdd_gate($realtime);
+        gate_to   = dvdd;
+        t_gate    = $realtime;
+    end
+
+    // I = IREF (1 + K_IRAMP dvdd + K_IDYN (dvdd - dvdd_gate))
+    function automatic real ramp_slope(input real c);
+        ramp_slope = 1.0e-3 * IREF * (1.0 + K_IRAMP * dvdd + K_IDYN * (dvdd - dvdd_gate($realtime))) / c;
+    endfunction
+
+    // monoflop fires on ckin rising when idle
+    always @(posedge ckin)
+        if (!trip && !clk)
+            clk <= #(T_SET) 1'b1;
+
     // Td = C * VREF / IREF + t_fix, t_fix = t_start + t_comp + T_LATCH
-    always @(posedge ckin) begin
-        if (!trip && !clk) begin
-            c_ramp  = range_5m ? C5 : C10;
-            t_start = range_5m ? T_START5 : T_START10;
-            t_comp  = range_5m ? T_COMP5 : T_COMP10;
-            t_ramp  = 1.0e3 * c_ramp * VREF / IREF;
-            jitter  = 1.0e-3 * JITTER_PS * $dist_normal(seed, 0, 1000) / 1000.0;
-            t_trip  = t_start + t_ramp + t_comp + jitter;
-            clk    <= #(T_SET) 1'b1;
-            trip   <= #(T_SET + t_trip) 1'b1;
+    // The ramp follows the line v = slope * (t - t_start) from clk rising.
+    always @(posedge clk) begin
+        c_ramp  = range_5m ? C5 : C10;
+        t_start = range_5m ? T_START5 : T_START10;
+        t_comp  = range_5m ? T_COMP5 : T_COMP10;
+        slope     = ramp_slope(c_ramp);
+        v_ramp    = -slope * t_start;
+        dvdd_seen = dvdd;
+        // a supply step while the ramp runs also puts the charge Q_JUMP * step on it
+        while (v_ramp < VREF) begin
+            #(DT);
+            slope     = ramp_slope(c_ramp);
+            v_ramp    = v_ramp + slope * DT + Q_JUMP * (dvdd - dvdd_seen) / c_ramp;
+            dvdd_seen = dvdd;
         end
+        t_cross = $realtime - (v_ramp - VREF) / slope;
+        jitter  = 1.0e-3 * (range_5m ? JITTER5_PS : JITTER10_PS) * $dist_normal(seed, 0, 1000) / 1000.0;
+        delay   = t_cross + t_comp + K_FIX * dvdd + jitter - $realtime;
+        if (delay < 0.0)
+            $fatal(1, "comparator delay ends before the ramp step that crossed VREF");
+        trip   <= #(delay) 1'b1;
     end
 
     // set-reset latch: trip resets clk, and the ramp's reset clears trip
@@ -157,11 +221,20 @@ module fskd_model #(
     parameter real T_LATCH        = 0.3,
     parameter real T_CLEAR        = 3.0,
     parameter real T_CQ           = 0.3,
-    parameter real EDGE_JITTER_PS = 0.0,
-    parameter real TD_JITTER_PS   = 0.0,
+    parameter real K_RISE         = 0.0,
+    parameter real K_FALL         = 0.0,
+    parameter real K_IRAMP        = 0.0,
+    parameter real K_IDYN         = 0.0,
+    parameter real TAU_GATE       = 400.0,
+    parameter real Q_JUMP         = 0.0,
+    parameter real K_FIX          = 0.0,
+    parameter real VN_UV          = 0.0,
+    parameter real TD_JITTER10_PS = 0.0,
+    parameter real TD_JITTER5_PS  = 0.0,
     parameter int  SEED           = 1
 ) (
     input  real  rf_in,
+    input  real  dvdd,     // supply's move from VDD
     input  logic range_5m,
     output logic ckin,
     output logic clk,
@@ -170,10 +243,12 @@ module fskd_model #(
 
     fskd_model_regen #(
         .VDD(VDD), .VOS(VOS), .T_RISE(T_RISE), .T_FALL(T_FALL),
+        .K_RISE(K_RISE), .K_FALL(K_FALL),
         .VT_HIGH(0.6 * VDD), .VT_LOW(0.4 * VDD),
-        .JITTER_PS(EDGE_JITTER_PS), .SEED(SEED)
+        .VN_UV(VN_UV), .SEED(SEED)
     ) regen (
         .rf_in(rf_in),
+        .dvdd (dvdd),
         .ckin (ckin)
     );
 
@@ -182,10 +257,12 @@ module fskd_model #(
         .T_SET(T_SET), .T_START10(T_START10), .T_START5(T_START5),
         .T_COMP10(T_COMP10), .T_COMP5(T_COMP5),
         .T_LATCH(T_LATCH), .T_CLEAR(T_CLEAR), .T_CQ(T_CQ),
-        .JITTER_PS(TD_JITTER_PS), .SEED(SEED + 1)
+        .K_IRAMP(K_IRAMP), .K_IDYN(K_IDYN), .TAU_GATE(TAU_GATE), .Q_JUMP(Q_JUMP), .K_FIX(K_FIX),
+        .JITTER10_PS(TD_JITTER10_PS), .JITTER5_PS(TD_JITTER5_PS), .SEED(SEED + 1)
     ) timer (
         .ckin    (ckin),
         .range_5m(range_5m),
+        .dvdd    (dvdd),
         .clk     (clk),
         .data    (data)
     );

@@ -8,7 +8,9 @@
 `timescale 1ns / 1fs
 `include "fskd_params.svh"
 
-module tb_td;
+module tb_td #(
+    parameter real DVDD = 0.0
+);
 
     localparam real STEP = 0.05;
     localparam real EDGE = 1.0;
@@ -21,6 +23,7 @@ module tb_td;
 
     fskd_model #(`FSKD_PARAMS) dut (
         .rf_in   (rf_in),
+        .dvdd    (DVDD),
         .range_5m(range_5m),
         .ckin    (ckin),
         .clk     (clk),

@@ -129,27 +129,100 @@ foreach {name pattern} $duty_cases {
 }
 
 # ------------------------------------------------------------------
-# Rule measure tests, each line counted here
+# Model records on known parameter sets
 # ------------------------------------------------------------------
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-catch {exec $python tests/run_rule_tests.py 2>@1} output
-set counted 0
-foreach line [split $output \n] {
-    if {[regexp {^PASS } $line]} {
+# clk falls 130 ns after ckin rises, so a 0-bit's second fall is 20 ns
+# later; at 122 ns the nearest edge is the rise 22 ns before; at 160 ns
+# every 0-bit is read as 1 (255 of 511 PRBS-9 bits).
+set record_cases {
+    later_edge   sample130 0 {margin_ns = 20.000\nmean_margin_ns = 25.010}
+    earlier_edge sample122 0 {bit_errors = 0\nmargins = 511\nmargin_ns = 22.000}
+    late_sample  sample160 0 {wrong = 255\nbit_errors = 255\nmargins = 511\nmargin_ns = 10.000}
+    never_falls  stuck     1 {record has no margined bit}
+    garbled      garbled   1 {Syntax error in parameter value}
+    absent       absent    1 {cannot read the parameters}
+}
+foreach {name params exit_code text} $record_cases {
+    set status 0
+    if {[catch {exec tclsh tools/model_ber.tcl record -params tests/cases/model_ber/$params.svh \
+            -bit-ns 200 -range 0 -bits 511 -vstep 0 -out build/tests/model_ber_$name 2>@1} output options_out]} {
+        set status [lindex [dict get $options_out -errorcode] end]
+        if {![string is integer -strict $status]} {
+            set status 99
+        }
+    }
+    if {$status == $exit_code && [string first [subst -nocommands -novariables $text] $output] >= 0} {
         incr passed
-        incr counted
-        puts $line
-    } elseif {[regexp {^FAIL } $line]} {
+        puts "PASS model_record_$name"
+    } else {
         incr failed
-        incr counted
-        puts $line
-    } elseif {[regexp {^\s} $line]} {
-        puts $line
+        puts "FAIL model_record_$name: exit $status, output: [string trim $output]"
     }
 }
-if {$counted == 0} {
-    incr failed
-    puts "FAIL rule_tests: no test ran: [string trim $output]"
+
+# ------------------------------------------------------------------
+# Supply-step fit of the model bench
+# ------------------------------------------------------------------
+# Ramp changes made from known terms, for a step up and a step down, must
+# give those terms back; the early and middle steps swapped, equal
+# changes or a word in place of a number must fail.
+source tools/step_fit.tcl
+proc step_changes {jump gain tau} {
+    set changes {}
+    foreach s $step_fit::times {
+        lappend changes [expr {($s >= 0 ? $jump : 0.0) + $gain * [step_fit::excess $s $tau]}]
+    }
+    return $changes
+}
+proc step_case {changes} {
+    if {[catch {step_fit::fit {*}$changes} result]} {
+        return "error: $result"
+    }
+    return [lmap value $result {format %.4g $value}]
+}
+lassign [step_changes 1.5e-3 3.0e-5 400.0] early middle before
+set step_cases [list \
+    step_up      [step_changes 1.5e-3 3.0e-5 400.0]      {0.0015 3e-05 400} \
+    step_down    [step_changes -2.0e-3 -1.0e-5 150.0]    {-0.002 -1e-05 150} \
+    step_swapped [list $middle $early $before]            {error: no gate filter time fits} \
+    step_flat    [list $early $early $before]             {error: the excess current left no trace} \
+    step_garbled [list $early $middle 1.2e-3x]            {error: } \
+]
+foreach {name changes expected} $step_cases {
+    set result [step_case $changes]
+    if {[string first $expected $result] == 0} {
+        incr passed
+        puts "PASS $name"
+    } else {
+        incr failed
+        puts "FAIL $name: $result"
+    }
+}
+
+# ------------------------------------------------------------------
+# Rule measure and plot tests, each line counted here
+# ------------------------------------------------------------------
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+foreach {suite command} [list rule_tests [list $python tests/run_rule_tests.py] plot_tests [list tclsh tests/test_plots.tcl]] {
+    catch {exec {*}$command 2>@1} output
+    set counted 0
+    foreach line [split $output \n] {
+        if {[regexp {^PASS } $line]} {
+            incr passed
+            incr counted
+            puts $line
+        } elseif {[regexp {^FAIL } $line]} {
+            incr failed
+            incr counted
+            puts $line
+        } elseif {[regexp {^\s} $line]} {
+            puts $line
+        }
+    }
+    if {$counted == 0} {
+        incr failed
+        puts "FAIL $suite: no test ran: [string trim $output]"
+    }
 }
 
 puts "$passed passed, $failed failed"

@@ -91,6 +91,12 @@ set ramp10 [simulate [compose $root/model/char_ramp.sp ramp10 {{.param range = 0
 set ramp5  [simulate [compose $root/model/char_ramp.sp ramp5  {{.param range = 0} {.param range = 1}}] $ramp_figures]
 set latch  [simulate [compose $root/model/char_latch.sp latch] {set_ns release_ns latch_ns reset_ns cq_ns}]
 set regen  [simulate [compose $root/model/char_regen.sp regen] {rise_ns_10e6 fall_ns_10e6 rise_ns_5e6 fall_ns_5e6}]
+source [file join $root tools step_fit.tcl]
+set steps  {}
+foreach name {none early middle before} time [list 1 {*}[lmap s $step_fit::times {format %gn $s}]] {
+    dict set steps $name [simulate [compose $root/model/char_step.sp step_$name [list {.param tstep = 1} ".param tstep = $time"]] \
+        {step_v release_ns ramp_v}]
+}
 
 # ------------------------------------------------------------------
 # Parameters
@@ -123,6 +129,21 @@ set vos   [expr {($gap5 - $gap10) / (2.0 * ($k5 - $k10))}]
 set t_rise [expr {([dict get $regen rise_ns_10e6] - $vos * $k10 + [dict get $regen rise_ns_5e6] - $vos * $k5) / 2.0}]
 set t_fall [expr {([dict get $regen fall_ns_10e6] + $vos * $k10 + [dict get $regen fall_ns_5e6] + $vos * $k5) / 2.0}]
 
+# ------------------------------------------------------------------
+# Supply step on the ramp
+# ------------------------------------------------------------------
+set ramp_none [dict get $steps none ramp_v]
+set change    {}
+foreach name {early middle before} {
+    lappend change [expr {[dict get $steps $name ramp_v] - $ramp_none}]
+}
+set dv [dict get $steps early step_v]
+if {abs($dv) < 0.01} { fail "char_step stepped the supply by only $dv V" }
+if {[catch {step_fit::fit {*}$change} terms]} { fail "char_step: $terms" }
+lassign $terms jump gain tau
+set k_idyn [expr {$gain / ([dict get $ramp10 slope_v_per_ns] * $dv)}]
+set q_jump [expr {$jump * [capacitance $ramp10] / $dv}]
+
 set clear10 [expr {[dict get $latch reset_ns] + [dict get $ramp10 clear_ns]}]
 set clear5  [expr {[dict get $latch reset_ns] + [dict get $ramp5 clear_ns]}]
 
@@ -142,7 +163,10 @@ set params [list \
     T_COMP5   [dict get $ramp5 comp_ns] \
     T_LATCH   [dict get $latch latch_ns] \
     T_CLEAR   [expr {max($clear10, $clear5)}] \
-    T_CQ      [dict get $latch cq_ns]]
+    T_CQ      [dict get $latch cq_ns] \
+    K_IDYN    $k_idyn \
+    TAU_GATE  $tau \
+    Q_JUMP    $q_jump]
 
 set assignments {}
 foreach {name value} $params {

@@ -28,6 +28,7 @@ module tb_fskd_sync;
 
     fskd_model #(`FSKD_PARAMS) model (
         .rf_in   (rf_in),
+        .dvdd    (0.0),
         .range_5m(range_5m),
         .ckin    (ckin),
         .clk     (clk),

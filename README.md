@@ -44,11 +44,13 @@ simulated from its extraction, and every other block from its schematic with est
 | bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0                  | ber2m5, delay element extracted  |
 | power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 84.2 µW (tt)       | power, delay element extracted   |
 | model Td against transistors              | 4 %                | 0.059 % (fast)     | model, delay element extracted   |
+| bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 6.65 ns (slow, 5 Mbps) | make model-ber, model |
 | logic bench, reset test, flow slack       | 0 failures, 0 ns   | 0, 0, 0.158 ns     | logic, flow                      |
 
 The 1 % goal for the supply step is missed (2.16 % at fast), mostly because the mirror is drawn as split halves
-for its common-centroid row (doc/failures.rst, note 2.12). The model row at slow and fast is judged by CI; the
-long model record (make model-ber) is not built yet and stands in signoff/pending.
+for its common-centroid row (doc/failures.rst, note 2.12). The long model records carry the ripple and seeded
+jitter from the .noise estimates. They were run outside CI, and the model's step response and 64-bit margins
+agree with the transistors within 0.1 % and 1.2 ns (datasheet section 10.2).
 
 ## 2. Pins
 
@@ -88,8 +90,12 @@ The runs outside CI are make targets as well.
 | `make crossings`         | the shortest benches and demod at the crossings of the ranges, logs in build/crossings/ |
 | `make mismatch`          | ber5m and ber2m5 with 10 fixed-seed samples at slow and fast, logs in build/mismatch/ |
 | `make powerup CORNER=C`  | the power-up bench at one corner |
+| `make noise`             | .noise estimates of the limiter, comparator and mirror at every corner, summary in build/noise/ |
+| `make model-ber`         | the model's 10220-bit PRBS-9 records at 5 and 2.5 Mbps with ripple and seeded noise jitter at every corner, and doc/model_margin.png |
+| `make model-params`      | rewrites model/fskd_params_tt.svh, the tt parameters that the word logic's testbench reads |
+| `make plots`             | doc/td_corners.png and doc/sampling_margin.png from the last `make test` and `make mismatch` |
 
-`make demo` needs gnuplot (Debian's gnuplot-nox). `signoff sim signoff/fskd.toml BENCH --corner tt` runs one bench
+`make demo` and the plots need gnuplot (Debian's gnuplot-nox). `signoff sim signoff/fskd.toml BENCH --corner tt` runs one bench
 at one corner while a block is worked on. The passive crossings use crossings/fskd_crossings.toml, which adds two
 corners to signoff/fskd.toml and is kept outside signoff/ so that CI does not take it.
 
@@ -130,7 +136,11 @@ The repository is laid out as follows.
 | cells/     | one hand-written subcircuit a file, and fskd_top, which benches include |
 | layout/    | the Magic script that draws fskd_delay, its resistor-layer step and its plot |
 | benches/   | ngspice testbenches, the whole-circuit fixture and the timer fixture that they share |
-| tools/     | stimulus generator, bit counter, rule measure and demo plot |
+| tools/     | stimulus generator, bit counter, rule measure, model bench, long model records, logic and flow scripts, noise summary and plots |
+| model/     | the real-number model, its block-run decks and its testbenches |
+| rtl/       | the word logic |
+| flow/      | the ORFS configuration and constraints of the word logic |
+| noise/     | the configuration of the .noise estimates, run outside CI |
 | tests/     | the own tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/   | both configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the passive crossings, run outside CI |
