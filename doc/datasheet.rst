@@ -716,7 +716,7 @@ the limiter's input noise (the larger of its 5 and 10 MHz figures) divided
 by the carrier's slope at the crossing, and each Td by the comparator's and
 the mirror's jitter added in rms. The model's parameters come from the
 model bench at the corner's supply and at vdd + vstep, both run by the
-target. The run below was made at 1ed4d3c with the model and model bench
+target. The run below was made at ecc62c3 with the model and model bench
 of this release (model, with its block runs on the extracted delay element
 and the other blocks' schematics).
 

@@ -238,3 +238,13 @@ its fix. Figures are from schematic runs at the corner named.
    the past, which Icarus does not do. The model now stops with an error
    when a limiter or comparator delay would end before the present time,
    and the record cases use a 1 ns limiter delay.
+
+6.5 Model blind to the supply step
+   With only static supply terms, taken from the model bench at vdd and
+   vdd + vstep, the model's sampling margin on the benches' 64-bit records
+   was 0.9 to 2.2 ns above the transistors'. A step during a ramp moves Td
+   by 1.3 to 2.2 % on transistors but by at most 0.2 % through the static
+   terms. A stepped ramp run showed a jump of charge at the step and an
+   excess current that decays with the mirror's gate filter. The model now
+   takes both from three stepped ramp runs, and its tdstep moves are within
+   0.1 % of the transistors'.

@@ -123,9 +123,10 @@ recorded below.
 | `.ci/run` on a clean clone at 9aac3d8, delay element drawn, fskd_delay SIGNOFF PASS, fskd SIGNOFF OPEN | 8 cores | 793 s (13 min) |
 | `.ci/run` on a clean clone at 2056f3d, with model, logic and flow, both configurations SIGNOFF PASS | 8 cores | 903 s (15 min) |
 
-The first two runs were of the first cut with every block on its schematic. The last run adds the layout, its DRC,
-LVS and extracted benches, the duty rows with 30 samples at each corner and both planted faults. It ended with
-SIGNOFF OPEN on signoff/fskd.toml because the items of signoff/pending are still open, and 51 own tests passed.
+The first two runs were of the first cut with every block on its schematic. The third adds the layout, its DRC,
+LVS and extracted benches, the duty rows with 30 samples at each corner and two planted faults. It ended with
+SIGNOFF OPEN on signoff/fskd.toml because items of signoff/pending were still open. The fourth adds the model
+bench, the word logic's benches and flow and the last two faults, and 51 own tests passed.
 
 ## 5. Files
 
