@@ -12,8 +12,8 @@ module tb_td #(
     parameter real DVDD = 0.0
 );
 
-    localparam real STEP = 0.05;
-    localparam real EDGE = 1.0;
+    localparam real STOP_NS   = 2000.0;
+    localparam real SWITCH_NS = 1000.0;
 
     real  rf_in;
     logic range_5m;
@@ -33,26 +33,7 @@ module tb_td #(
     // ------------------------------------------------------------------
     // Square carrier of +-100 mV with 1 ns edges
     // ------------------------------------------------------------------
-    real phase;
-    initial begin
-        rf_in    = -0.1;
-        range_5m = 1'b0;
-        while ($realtime < 2000.0) begin
-            #(STEP);
-            phase = $realtime - 400.0 * $floor($realtime / 400.0);
-            if (phase < 20.0 - EDGE / 2)
-                rf_in = -0.1;
-            else if (phase < 20.0 + EDGE / 2)
-                rf_in = -0.1 + 0.2 * (phase - 20.0 + EDGE / 2) / EDGE;
-            else if (phase < 220.0 - EDGE / 2)
-                rf_in = 0.1;
-            else if (phase < 220.0 + EDGE / 2)
-                rf_in = 0.1 - 0.2 * (phase - 220.0 + EDGE / 2) / EDGE;
-            else
-                rf_in = -0.1;
-            range_5m = $realtime > 1000.0;
-        end
-    end
+`include "square_carrier.svh"
 
     // ------------------------------------------------------------------
     // Pulse widths
@@ -78,7 +59,7 @@ module tb_td #(
     end
 
     initial begin
-        #(2000.0);
+        #(STOP_NS);
         if (pulse < 5) begin
             $display("error: %0d clk pulses, 5 expected", pulse);
             $finish(1);

@@ -12,8 +12,8 @@ module tb_tdstep #(
     parameter real VSTEP = 0.1
 );
 
-    localparam real STEP = 0.05;
-    localparam real EDGE = 1.0;
+    localparam real STOP_NS   = 8000.0;
+    localparam real SWITCH_NS = 3900.0;
 
     real  rf_in;
     real  dvdd;
@@ -34,26 +34,7 @@ module tb_tdstep #(
     // ------------------------------------------------------------------
     // Square carrier of +-100 mV with 1 ns edges
     // ------------------------------------------------------------------
-    real phase;
-    initial begin
-        rf_in    = -0.1;
-        range_5m = 1'b0;
-        while ($realtime < 8000.0) begin
-            #(STEP);
-            phase = $realtime - 400.0 * $floor($realtime / 400.0);
-            if (phase < 20.0 - EDGE / 2)
-                rf_in = -0.1;
-            else if (phase < 20.0 + EDGE / 2)
-                rf_in = -0.1 + 0.2 * (phase - 20.0 + EDGE / 2) / EDGE;
-            else if (phase < 220.0 - EDGE / 2)
-                rf_in = 0.1;
-            else if (phase < 220.0 + EDGE / 2)
-                rf_in = 0.1 - 0.2 * (phase - 220.0 + EDGE / 2) / EDGE;
-            else
-                rf_in = -0.1;
-            range_5m = $realtime > 3900.0;
-        end
-    end
+`include "square_carrier.svh"
 
     // ------------------------------------------------------------------
     // Steps: pulse, time after its clk rise, supply after the step
@@ -102,7 +83,7 @@ module tb_tdstep #(
     real move;
 
     initial begin
-        #(8000.0);
+        #(STOP_NS);
         if (pulse < 20) begin
             $display("error: %0d clk pulses, 20 expected", pulse);
             $finish(1);

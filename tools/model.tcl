@@ -181,7 +181,7 @@ close $channel
 # Model and transistors on the td stimulus
 # ------------------------------------------------------------------
 set build [file join $dir tb_td.vvp]
-if {[catch {exec iverilog -g2012 -I $dir -o $build $root/model/fskd_model.sv $root/model/tb_td.sv 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -I $dir -I $root/model -o $build $root/model/fskd_model.sv $root/model/tb_td.sv 2>@1} message]} {
     fail "iverilog: $message"
 }
 set log [file join $dir tb_td.log]

@@ -80,7 +80,7 @@ if {[lindex $argv 0] eq "record"} {
 proc model_run {folder bench options} {
     global root
     set build [file join $folder $bench.vvp]
-    if {[catch {exec iverilog -g2012 -I $folder {*}$options -o $build \
+    if {[catch {exec iverilog -g2012 -I $folder -I $root/model {*}$options -o $build \
             $root/model/fskd_model.sv $root/model/$bench.sv 2>@1} message]} {
         fail "iverilog: $message"
     }
