@@ -13,8 +13,8 @@ XMTc  tail  vbp   vdd   vdd  sg13_lv_pmos w=4u   l=2u
 * well into the ramp and vref.
 XM1   o1n   inp   tail  tail sg13_lv_pmos w=5u   l=1u     $ 35 fF less on the ramp than 10u, Td sigma 0.65 %
 XM2   o1    inn   tail  tail sg13_lv_pmos w=5u   l=1u
-XM3   o1n   o1n   vss   vss  sg13_lv_nmos w=2u   l=4u     $ low gm/I: small offset share
-XM4   o1    o1n   vss   vss  sg13_lv_nmos w=2u   l=4u
+XM3   o1n   o1n   vss   vss  sg13_lv_nmos w=4u   l=1.6u   $ short: fast mirror pole, slow corner gains most
+XM4   o1    o1n   vss   vss  sg13_lv_nmos w=4u   l=1.6u
 
 * second stage
 * M5 is kept small so that o1 carries little capacitance. Its trip point is not ratioed
