@@ -77,6 +77,8 @@ plots:
 # ------------------------------------------------------------------
 # Each run writes its log even when the bench misses or fails, so that
 # every result can be recorded.
+# JOBS=N gives each run N cores, so that several runs can share the machine.
+JOBS_OPTION = $(if $(JOBS),-j $(JOBS))
 CROSSINGS  := fskd_crossings.toml
 CROSS_RUNS := limiter duty monoflop td tdstep demod
 
@@ -97,12 +99,12 @@ cross_options = $(CROSS_$(patsubst .%,%,$(suffix $(1))))
 cross_args    = $(firstword $(cross_options)) $(basename $(1)) $(wordlist 2,99,$(cross_options))
 
 build/crossings/%.log: FORCE
-	@mkdir -p $(@D); $(SIGNOFF) sim $(call cross_args,$*) --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
+	@mkdir -p $(@D); $(SIGNOFF) sim $(call cross_args,$*) $(JOBS_OPTION) --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
 
 mismatch:
 	@mkdir -p build/mismatch
 	@for bench in ber5m ber2m5; do for corner in slow fast; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 10 --out build/mismatch/$$bench.$$corner \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 10 $(JOBS_OPTION) --out build/mismatch/$$bench.$$corner \
 	        > build/mismatch/$$bench.$$corner.log 2>&1; echo "exit $$?" >> build/mismatch/$$bench.$$corner.log; \
 	    tail -n 3 build/mismatch/$$bench.$$corner.log; done; done
 

@@ -633,9 +633,10 @@ The ramp is integrated in steps of 0.1 ns, so that the supply can change
 its slope on the way. The supply enters as its move from VDD (``dvdd``).
 A step while the ramp runs puts a charge Q_JUMP per volt on the ramp, and
 it drives an excess ramp current K_IDYN per volt that decays through the
-mirror's gate filter with TAU_GATE. These three terms come from the 10 MHz
-ramp of the same corner stepped 4 ns and 60 ns after its release and 300 ns
-before it (model/char_step.sp), each read 100 ns after the release. The
+mirror's gate filter with TAU_GATE. These three terms come from the 5 MHz
+ramp of the same corner stepped 4 ns after its release and read 50, 125
+and 200 ns after it, against the same ramp without the step
+(model/char_step.sp). The
 slow terms, the change of the limiter delays (K_RISE, K_FALL), of the ramp
 current (K_IRAMP) and of the fixed delays (K_FIX) per volt, come from the
 model bench run a second time at vdd + vstep (``make model-ber``).

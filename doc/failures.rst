@@ -114,6 +114,21 @@ its fix. Figures are from schematic runs at the corner named.
    delay element extracted), against 0.8 to 1.2 us before. The datasheet
    gives it as the power-up time.
 
+2.14 Sampling margin under mismatch at slow
+   ``make mismatch`` gave a least margin of 4.43 ns in one of 10 ber5m
+   samples at slow, a 0-bit whose Td was 143.6 ns and whose second f0
+   cycle was high for only 49.0 ns. Td at slow had to come down by about
+   1 ns without shortening Td5 at fast, which stood 2.3 ns above 210 ns.
+   A fourth tail unit, a wider second stage and a shorter M6 each took
+   2 to 3.5 ns off Td5 at fast and at most 0.4 ns off Td10 at slow, because
+   the comparator already trips early at fast. A shorter load mirror in
+   the first stage (note 2.6) speeds its pole at every corner and leaves
+   Td5 at fast where it was. At 4u/1.5u the nominal ber5m at slow failed
+   to find its operating point, and at 4u/1.4u one td sample at fast
+   stopped on a time step too small. At 4u/1.6u every row held, the least
+   mismatch margin at slow rose to 5.45 ns, and the Td spread from the
+   comparator's offset grew by about a fifth (sigma 0.92 ns at slow).
+
 3. Limiter and Schmitt trigger
 ==============================
 
@@ -246,5 +261,14 @@ its fix. Figures are from schematic runs at the corner named.
    by 1.3 to 2.2 % on transistors but by at most 0.2 % through the static
    terms. A stepped ramp run showed a jump of charge at the step and an
    excess current that decays with the mirror's gate filter. The model now
-   takes both from three stepped ramp runs, and its tdstep moves are within
+   takes both from a stepped ramp run, and its tdstep moves came within
    0.1 % of the transistors'.
+
+6.6 Step fit through the reset switch
+   The first step fit took the decay of the excess current from a step
+   300 ns before the ramp's release, while the reset switch held the ramp.
+   With the planted weak reset switch the held ramp moved with the current,
+   no decay time fitted, and the model bench stopped instead of giving its
+   figure. The fit now reads the 5 MHz ramp three times after one step
+   4 ns past the release, and the planted switch moves model_td to 6.88 %
+   at tt.

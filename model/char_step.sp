@@ -1,10 +1,10 @@
 fskd model: ramp under a supply step
 * ------------------------------------------------------------------
-* char_step.sp  10 MHz ramp with a supply step
+* char_step.sp  5 MHz ramp with a supply step
 * ------------------------------------------------------------------
-* The ramp is released at 400 ns and read 100 ns later. tstep is the step's
-* time from the release; a step long before the release has left the ramp
-* at vss but not yet the mirror's gate filter.
+* The ramp is released at 400 ns and read 50, 125 and 200 ns later, below
+* vref. tstep is the step's time from the release; the default is past the
+* end of the run.
 
 .param tstep = 1
 
@@ -17,7 +17,8 @@ rref      iref     0  100meg
 cref      iref     0  200f
 vrefsrc   vrefsrc  0  0.4
 rvref     vrefsrc  vref  10k
-vrange    range_5m 0  0
+vrange    rangedrv 0  {vdd}
+rrange    rangedrv range_5m  1k
 
 * ------------------------------------------------------------------
 * Bias, delay element and comparator
@@ -41,21 +42,29 @@ xwrst     rst   0 cparasitic c=5f
 xtripload tripn trip vdd 0  sg13g2_inv_1
 
 .save v(ramp) v(rst) v(vdd)
-.tran 0.05n 520n 0 0.05n
+.tran 0.05n 620n 0 0.05n
 
 .control
 run
 meas tran vstart  find v(vdd) at=10n
-meas tran vend    find v(vdd) at=519n
+meas tran vend    find v(vdd) at=619n
 let half = vstart/2
 meas tran release when v(rst)=$&half fall=1
-let tread = release + 100e-9
-meas tran vread   find v(ramp) at=$&tread
+let t50  = release + 50e-9
+let t125 = release + 125e-9
+let t200 = release + 200e-9
+meas tran ramp50  find v(ramp) at=$&t50
+meas tran ramp125 find v(ramp) at=$&t125
+meas tran ramp200 find v(ramp) at=$&t200
 let step_v = vend - vstart
 let release_ns = release*1e9
-let ramp_v = vread
+let ramp50_v = ramp50
+let ramp125_v = ramp125
+let ramp200_v = ramp200
 echo "step_v = $&step_v"
 echo "release_ns = $&release_ns"
-echo "ramp_v = $&ramp_v"
+echo "ramp50_v = $&ramp50_v"
+echo "ramp125_v = $&ramp125_v"
+echo "ramp200_v = $&ramp200_v"
 .endc
 .end

@@ -164,15 +164,11 @@ foreach {name params exit_code text} $record_cases {
 # Supply-step fit of the model bench
 # ------------------------------------------------------------------
 # Ramp changes made from known terms, for a step up and a step down, must
-# give those terms back; the early and middle steps swapped, equal
-# changes or a word in place of a number must fail.
+# give those terms back; the first and third reads swapped, equal changes
+# or a word in place of a number must fail.
 source tools/step_fit.tcl
 proc step_changes {jump gain tau} {
-    set changes {}
-    foreach s $step_fit::times {
-        lappend changes [expr {($s >= 0 ? $jump : 0.0) + $gain * [step_fit::excess $s $tau]}]
-    }
-    return $changes
+    return [lmap t $step_fit::read_ns {expr {$jump + $gain * [step_fit::excess $t $tau]}}]
 }
 proc step_case {changes} {
     if {[catch {step_fit::fit {*}$changes} result]} {
@@ -180,13 +176,13 @@ proc step_case {changes} {
     }
     return [lmap value $result {format %.4g $value}]
 }
-lassign [step_changes 1.5e-3 3.0e-5 400.0] early middle before
+lassign [step_changes 1.5e-3 3.0e-5 400.0] first second third
 set step_cases [list \
     step_up      [step_changes 1.5e-3 3.0e-5 400.0]      {0.0015 3e-05 400} \
     step_down    [step_changes -2.0e-3 -1.0e-5 150.0]    {-0.002 -1e-05 150} \
-    step_swapped [list $middle $early $before]            {error: no gate filter time fits} \
-    step_flat    [list $early $early $before]             {error: the excess current left no trace} \
-    step_garbled [list $early $middle 1.2e-3x]            {error: } \
+    step_swapped [list $third $second $first]            {error: no gate filter time fits} \
+    step_flat    [list $first $first $third]             {error: the excess current left no trace} \
+    step_garbled [list $first $second 1.2e-3x]           {error: } \
 ]
 foreach {name changes expected} $step_cases {
     set result [step_case $changes]

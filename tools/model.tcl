@@ -92,10 +92,11 @@ set ramp5  [simulate [compose $root/model/char_ramp.sp ramp5  {{.param range = 0
 set latch  [simulate [compose $root/model/char_latch.sp latch] {set_ns release_ns latch_ns reset_ns cq_ns}]
 set regen  [simulate [compose $root/model/char_regen.sp regen] {rise_ns_10e6 fall_ns_10e6 rise_ns_5e6 fall_ns_5e6}]
 source [file join $root tools step_fit.tcl]
+set reads  [lmap t $step_fit::read_ns {format ramp%g_v $t}]
 set steps  {}
-foreach name {none early middle before} time [list 1 {*}[lmap s $step_fit::times {format %gn $s}]] {
+foreach name {none step} time [list 1 [format %gn $step_fit::step_ns]] {
     dict set steps $name [simulate [compose $root/model/char_step.sp step_$name [list {.param tstep = 1} ".param tstep = $time"]] \
-        {step_v release_ns ramp_v}]
+        [list step_v release_ns {*}$reads]]
 }
 
 # ------------------------------------------------------------------
@@ -132,17 +133,16 @@ set t_fall [expr {([dict get $regen fall_ns_10e6] + $vos * $k10 + [dict get $reg
 # ------------------------------------------------------------------
 # Supply step on the ramp
 # ------------------------------------------------------------------
-set ramp_none [dict get $steps none ramp_v]
-set change    {}
-foreach name {early middle before} {
-    lappend change [expr {[dict get $steps $name ramp_v] - $ramp_none}]
+set change {}
+foreach name $reads {
+    lappend change [expr {[dict get $steps step $name] - [dict get $steps none $name]}]
 }
-set dv [dict get $steps early step_v]
+set dv [dict get $steps step step_v]
 if {abs($dv) < 0.01} { fail "char_step stepped the supply by only $dv V" }
 if {[catch {step_fit::fit {*}$change} terms]} { fail "char_step: $terms" }
 lassign $terms jump gain tau
-set k_idyn [expr {$gain / ([dict get $ramp10 slope_v_per_ns] * $dv)}]
-set q_jump [expr {$jump * [capacitance $ramp10] / $dv}]
+set k_idyn [expr {$gain / ([dict get $ramp5 slope_v_per_ns] * $dv)}]
+set q_jump [expr {$jump * [capacitance $ramp5] / $dv}]
 
 set clear10 [expr {[dict get $latch reset_ns] + [dict get $ramp10 clear_ns]}]
 set clear5  [expr {[dict get $latch reset_ns] + [dict get $ramp5 clear_ns]}]

@@ -1,41 +1,38 @@
 # ------------------------------------------------------------------
-# step_fit.tcl  supply-step terms of the ramp from three steps
+# step_fit.tcl  supply-step terms of the ramp from one step
 # ------------------------------------------------------------------
 # A supply step puts a charge on the ramp (a jump A in volts) and an
 # excess current that the mirror's gate filter lets decay with tau. The
-# ramp is read m = 100 ns after its release, for steps s = 4, 60 and
-# -300 ns from the release:
-#   dv(s) = A [s >= 0] + G * integral from max(s, 0) to m of exp(-(t - s) / tau) dt
+# 5 MHz ramp is stepped s = 4 ns after its release and read at three
+# times t after the release, against a run without the step:
+#   dv(t) = A + G * tau * (1 - exp(-(t - s) / tau))
 
 namespace eval step_fit {
-    variable read_ns 100.0
-    variable times   {4.0 60.0 -300.0}
+    variable step_ns 4.0
+    variable read_ns {50.0 125.0 200.0}
 }
 
-proc step_fit::excess {s tau} {
-    variable read_ns
-    if {$s >= 0} {
-        return [expr {$tau * (1.0 - exp(-($read_ns - $s) / $tau))}]
-    }
-    return [expr {$tau * (exp($s / $tau) - exp(-($read_ns - $s) / $tau))}]
+proc step_fit::excess {t tau} {
+    variable step_ns
+    return [expr {$tau * (1.0 - exp(-($t - $step_ns) / $tau))}]
 }
 
 proc step_fit::ratio {tau} {
-    variable times
-    lassign $times early middle before
-    return [expr {[excess $before $tau] / ([excess $early $tau] - [excess $middle $tau])}]
+    variable read_ns
+    lassign $read_ns first second third
+    return [expr {([excess $third $tau] - [excess $second $tau]) / ([excess $second $tau] - [excess $first $tau])}]
 }
 
-# Returns {A G tau} from the ramp changes of the three steps, or an error.
-proc step_fit::fit {d_early d_middle d_before} {
-    variable times
-    lassign $times early middle before
-    if {$d_early == $d_middle} {
+# Returns {A G tau} from the ramp changes at the three reads, or an error.
+proc step_fit::fit {d_first d_second d_third} {
+    variable read_ns
+    lassign $read_ns first second third
+    if {$d_first == $d_second} {
         error "the excess current left no trace"
     }
 
-    # tau from the ratio of the step before the release to the other two
-    set target [expr {$d_before / ($d_early - $d_middle)}]
+    # tau from the curvature of the three reads
+    set target [expr {($d_third - $d_second) / ($d_second - $d_first)}]
     set low  10.0
     set high 1.0e5
     if {($target - [ratio $low]) * ($target - [ratio $high]) > 0} {
@@ -50,7 +47,7 @@ proc step_fit::fit {d_early d_middle d_before} {
         }
     }
 
-    set gain [expr {($d_early - $d_middle) / ([excess $early $tau] - [excess $middle $tau])}]
-    set jump [expr {$d_early - $gain * [excess $early $tau]}]
+    set gain [expr {($d_second - $d_first) / ([excess $second $tau] - [excess $first $tau])}]
+    set jump [expr {$d_first - $gain * [excess $first $tau]}]
     return [list $jump $gain $tau]
 }
