@@ -89,13 +89,19 @@ FORCE:
 
 # Arguments of each crossing; the passive ones take their own corners.
 CROSS_slow_hot  := $(CONFIG) --corner slow --at temp=85
-CROSS_fast_low  := $(CONFIG) --corner fast --at vdd=1.08 --at vstep=0.1
+CROSS_fast_low  := $(CONFIG) --corner fast --at vdd=1.08
 CROSS_fast_cold := $(CONFIG) --corner fast --at temp=0
 CROSS_ss_bcs    := crossings/$(CROSSINGS) --corner ss_bcs
 CROSS_ff_wcs    := crossings/$(CROSSINGS) --corner ff_wcs
 
+# At fast and 1.08 V the step and ripple go up, so that the supply stays in
+# its range; only the benches that step the supply take vstep.
+STEPPED_RUNS        := limiter tdstep
+CROSS_fast_low_step := --at vstep=0.1
+
 # BENCH.CROSSING gives the configuration, the bench, then the crossing's options.
-cross_options = $(CROSS_$(patsubst .%,%,$(suffix $(1))))
+cross_name    = $(patsubst .%,%,$(suffix $(1)))
+cross_options = $(CROSS_$(cross_name)) $(if $(filter $(basename $(1)),$(STEPPED_RUNS)),$(CROSS_$(cross_name)_step))
 cross_args    = $(firstword $(cross_options)) $(basename $(1)) $(wordlist 2,99,$(cross_options))
 
 build/crossings/%.log: FORCE

@@ -22,7 +22,10 @@ vck      ckdrv    0  pulse({vdd} 0 20n 1n 1n 199n 400n)
 xckin    ckin ckdrv vdd 0  sg13g2_inv_1
 
 .save v(clk) v(vdd)
-.tran 0.1n 2000n 0 0.2n
+
+* With a 0.2 ns largest step one sample at fast and 0 C stopped on a time
+* step too small at a comparator trip; 0.1 ns let it finish.
+.tran 0.1n 2000n 0 0.1n
 
 .control
 run

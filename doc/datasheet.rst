@@ -165,8 +165,7 @@ is still settling then.
 The table gives every row of the specification at each corner. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and MIM at wcs) and
 fast (ff, 1.32 V, 85 C, resistors and MIM at bcs). The figures come from
-``make test`` (``signoff run signoff/fskd.toml``) in the CI run at 2056f3d,
-whose circuits are those of 92bb173. Td comes from 30 fixed-seed mismatch
+``make test`` (``signoff run signoff/fskd.toml``) at 8cc31c5. Td comes from 30 fixed-seed mismatch
 samples at each corner, and its range over the samples is given. The last
 column gives what was simulated: "extracted" means the delay element from
 its extraction with every other block from its schematic and estimated
@@ -184,27 +183,27 @@ wire loads, and "model" means the real-number model of section 10.
      - Kind
    * - Td, 10 MHz range
      - 105 to 145 ns
-     - 127.0 to 130.1 ns
-     - 139.8 to 143.2 ns
-     - 115.4 to 118.1 ns
+     - 125.4 to 128.8 ns
+     - 138.1 to 141.9 ns
+     - 113.7 to 116.8 ns
      - extracted
    * - Td, 5 MHz range
      - 210 to 290 ns
-     - 236.0 to 241.7 ns
-     - 260.2 to 266.6 ns
-     - 212.3 to 217.4 ns
+     - 235.5 to 242.1 ns
+     - 259.5 to 266.8 ns
+     - 212.5 to 218.3 ns
      - extracted
    * - Td move for a 100 mV step, 10 MHz
      - 3 % (1 % goal)
-     - 1.26 %
-     - 1.82 %
-     - 2.16 %
+     - 1.22 %
+     - 1.59 %
+     - 2.11 %
      - extracted
    * - Td move for a 100 mV step, 5 MHz
      - 3 % (1 % goal)
-     - 0.99 %
-     - 1.35 %
-     - 1.54 %
+     - 0.95 %
+     - 1.19 %
+     - 1.48 %
      - extracted
    * - Bit errors, demod (20 bits, clean supply)
      - 0
@@ -244,9 +243,9 @@ wire loads, and "model" means the real-number model of section 10.
      - extracted
    * - Model Td against transistors
      - 4 %
-     - 0.050 %
-     - 0.052 %
-     - 0.059 %
+     - 0.072 %
+     - 0.078 %
+     - 0.063 %
      - model and extracted
 
 The long model records come from ``make model-ber`` (section 10.2). The
@@ -260,20 +259,20 @@ table below gives the margin of each row at its worst end.
      - Low end
      - High end
    * - Td, 10 MHz range
-     - 10.4 ns above 105 ns (fast)
-     - 1.8 ns below 145 ns (slow)
+     - 8.7 ns above 105 ns (fast)
+     - 3.1 ns below 145 ns (slow)
    * - Td, 5 MHz range
-     - 2.3 ns above 210 ns (fast)
-     - 23.4 ns below 290 ns (slow)
+     - 2.5 ns above 210 ns (fast)
+     - 23.2 ns below 290 ns (slow)
    * - Td move for a step
      -
-     - 0.84 % below 3 % (10 MHz, fast)
+     - 0.89 % below 3 % (10 MHz, fast)
    * - Power
      -
      - 65.8 uW below 150 uW
    * - Model Td against transistors
      -
-     - 3.94 % below 4 % (fast)
+     - 3.92 % below 4 % (slow)
 
 The 1 % goal for the supply step is missed at every corner on the 10 MHz
 range and at slow and fast on the 5 MHz range (failure note 2.12). The
@@ -303,17 +302,17 @@ at 5 ns or more.
      - slow
      - fast
    * - demod, misaligned start, clean supply
+     - 22.5 ns
+     - 9.5 ns
+     - 15.0 ns
+   * - ber5m, 5 Mbps with ripple
      - 21.0 ns
      - 8.0 ns
-     - 16.5 ns
-   * - ber5m, 5 Mbps with ripple
-     - 19.5 ns
-     - 6.6 ns
-     - 14.9 ns
+     - 13.4 ns
    * - ber2m5, 2.5 Mbps with ripple
      - 37.5 ns
-     - 34.4 ns
-     - 13.9 ns
+     - 35.8 ns
+     - 14.0 ns
 
 In demod the carrier enters on a negative half-wave 50 ns before a mid-bit
 edge of six idle 0-bits, so the monoflop fires on mid-bit edges until the
@@ -642,7 +641,8 @@ current (K_IRAMP) and of the fixed delays (K_FIX) per volt, come from the
 model bench run a second time at vdd + vstep (``make model-ber``).
 
 The parameters at tt are listed below, from ``signoff sim signoff/fskd.toml
-model --corner tt`` (delay element extracted, other blocks schematic).
+model --corner tt`` at 343834b (delay element extracted, other blocks
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -652,13 +652,13 @@ model --corner tt`` (delay element extracted, other blocks schematic).
      - Value
      - Meaning
    * - C10, C5
-     - 1.201, 2.309 pF
+     - 1.188, 2.296 pF
      - ramp capacitance of each range, from the slope
    * - T_START10, T_START5
-     - 0.73, 0.25 ns
+     - 0.51, 0.05 ns
      - clk rising to the ramp's straight-line start
    * - T_COMP10, T_COMP5
-     - 7.36, 7.53 ns
+     - 7.37, 8.80 ns
      - ramp at VREF to trip rising
    * - T_SET, T_LATCH, T_CQ
      - 0.49, 0.38, 0.35 ns
@@ -666,11 +666,14 @@ model --corner tt`` (delay element extracted, other blocks schematic).
    * - T_RISE, T_FALL, VOS
      - 8.35, 8.48 ns, 0.66 mV
      - limiter and Schmitt trigger
+   * - K_IDYN, TAU_GATE, Q_JUMP
+     - 0.086 /V, 409 ns, 19.9 fC/V
+     - response of the ramp to a supply step
 
-The model's Td at tt is 128.59 ns on the 10 MHz range and 239.04 ns on the
-5 MHz range, against 128.65 ns and 239.12 ns on transistors, an error of
-0.05 % against the 4 % limit. The CI run at 2056f3d (.ci/run on a clean
-clone) gave the errors listed below.
+The model's Td at tt is 127.05 ns on the 10 MHz range and 238.80 ns on the
+5 MHz range, against 127.14 ns and 238.91 ns on transistors, an error of
+0.072 % against the 4 % limit. ``make test`` at 8cc31c5 gave the errors
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -683,27 +686,27 @@ clone) gave the errors listed below.
      - Td5 transistors, ns
      - error, %
    * - tt
-     - 128.59
-     - 128.65
-     - 239.04
-     - 239.13
-     - 0.050
+     - 127.05
+     - 127.14
+     - 238.80
+     - 238.91
+     - 0.072
    * - slow
-     - 141.49
-     - 141.56
-     - 263.54
-     - 263.65
-     - 0.052
+     - 139.93
+     - 140.04
+     - 263.08
+     - 263.23
+     - 0.078
    * - fast
-     - 116.80
-     - 116.87
-     - 215.06
-     - 215.14
-     - 0.059
+     - 115.26
+     - 115.33
+     - 215.46
+     - 215.54
+     - 0.063
 
-The planted fault of a reset switch drawn
-with a 16 um channel (its block runs start from empty capacitors) moved
-the error to 6.97 % at tt in a run made while building it.
+The planted fault of a reset switch drawn with a 16 um channel (its block
+runs start from empty capacitors) moved the error to 6.88 % at tt in a run
+made here on the sources of 343834b.
 
 10.2 Long record
 ----------------

@@ -197,6 +197,18 @@ its fix. Figures are from schematic runs at the corner named.
    1.08 V stepped the supply to 0.98 V, where tdstep gave 3.28 % on the
    10 MHz range. The crossing now runs with a +100 mV step (2.09 %).
 
+4.5 Time step too small in the td bench
+   With the 4u/1.6u comparator mirror, one of 30 td samples at fast and
+   0 C stopped on a time step too small at the node vref when the
+   comparator tripped. Any change of the solver's path, a larger gmin, trap
+   integration or a 0.1 ns largest step, let it finish with the same Td to
+   0.01 ns. The td bench now takes 0.1 ns steps at most.
+
+4.6 vstep given to benches without a step
+   The crossing at fast and 1.08 V passed vstep to every bench, and the
+   sign-off tool refused the benches that never use it. Only the benches
+   that step the supply (limiter, tdstep) now take it there.
+
 5. Layout of the delay element
 ==============================
 

@@ -29,25 +29,25 @@ stimulation microsystems" (Journal of Zhejiang University SCIENCE A, 2006), Meth
 ## 1. Results
 
 The table gives the worst figure over the tt, slow and fast corners for every row of the specification. The
-figures come from `make test` (`signoff run signoff/fskd.toml`) at commit 92bb173. The delay element is drawn and
+figures come from `make test` (`signoff run signoff/fskd.toml`) at commit 8cc31c5. The delay element is drawn and
 simulated from its extraction, and every other block from its schematic with estimated wire loads. Td comes from
 30 fixed-seed mismatch samples a corner. doc/datasheet.rst has every corner, the crossings and the mismatch runs.
 
 | row                                       | limit              | worst over corners | bench, kind                      |
 |-------------------------------------------|--------------------|--------------------|----------------------------------|
-| Td, 10 MHz range                          | 105 to 145 ns      | 115.4 to 143.2 ns  | td, delay element extracted      |
-| Td, 5 MHz range                           | 210 to 290 ns      | 212.3 to 266.6 ns  | td, delay element extracted      |
-| Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 2.16 % (fast)      | tdstep, delay element extracted  |
-| Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 1.54 % (fast)      | tdstep, delay element extracted  |
+| Td, 10 MHz range                          | 105 to 145 ns      | 113.7 to 141.9 ns  | td, delay element extracted      |
+| Td, 5 MHz range                           | 210 to 290 ns      | 212.5 to 266.8 ns  | td, delay element extracted      |
+| Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 2.11 % (fast)      | tdstep, delay element extracted  |
+| Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 1.48 % (fast)      | tdstep, delay element extracted  |
 | bit errors, 20 bits at 5 Mbps             | 0                  | 0                  | demod, delay element extracted   |
 | bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0                  | ber5m, delay element extracted   |
 | bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0                  | ber2m5, delay element extracted  |
 | power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 84.2 µW (tt)       | power, delay element extracted   |
-| model Td against transistors              | 4 %                | 0.059 % (fast)     | model, delay element extracted   |
+| model Td against transistors              | 4 %                | 0.078 % (slow)     | model, delay element extracted   |
 | bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 6.65 ns (slow, 5 Mbps) | make model-ber, model |
 | logic bench, reset test, flow slack       | 0 failures, 0 ns   | 0, 0, 0.158 ns     | logic, flow                      |
 
-The 1 % goal for the supply step is missed (2.16 % at fast), mostly because the mirror is drawn as split halves
+The 1 % goal for the supply step is missed (2.11 % at fast), mostly because the mirror is drawn as split halves
 for its common-centroid row (doc/failures.rst, note 2.12). The long model records carry the ripple and seeded
 jitter from the .noise estimates. They were run outside CI, and the model's step response and 64-bit margins
 agree with the transistors within 0.1 % and 1.2 ns (datasheet section 10.2).
