@@ -84,7 +84,7 @@ of a 0-bit, because it is still busy. Bit sync holds while
 1/f0 < Td < 3/(2 f0) with margin for sampling, which gives the windows of
 section 4. C1 and C2 are five 222 fF MIM units each.
 
-.. list-table:: Timing at tt (``signoff sim signoff/fskd.toml ramp --corner tt`` at b97f644, delay element extracted)
+.. list-table:: Timing at tt (``signoff sim signoff/fskd.toml ramp --corner tt`` at 343834b, delay element extracted)
    :header-rows: 1
    :widths: 40 20 20
 
@@ -92,19 +92,19 @@ section 4. C1 and C2 are five 222 fF MIM units each.
      - 10 MHz range
      - 5 MHz range
    * - Ramp time to vref
-     - 120.8 ns
-     - 231.0 ns
+     - 119.2 ns
+     - 229.5 ns
    * - Ramp-node capacitance (ramp time IREF / VREF)
-     - 1.208 pF
-     - 2.310 pF
+     - 1.192 pF
+     - 2.295 pF
    * - Comparator delay
-     - 7.3 ns
-     - 7.5 ns
+     - 7.4 ns
+     - 8.8 ns
    * - Ramp cleared after trip
-     - 4.1 ns
-     - 3.9 ns
+     - 3.8 ns
+     - 3.2 ns
 
-The waveforms below come from ``make demo`` at b97f644 (demod bench at tt, delay
+The waveforms below come from ``make demo`` at 343834b (demod bench at tt, delay
 element extracted). The carrier starts misaligned in idle 0-bits, and the
 preamble aligns ``clk`` to the bits.
 
@@ -134,7 +134,7 @@ it is within about 1 mV of its final value. The power-up bench ramps vdd
 from 0 in 100 ns with the carrier already on and a 64-bit PRBS-7 pattern at
 5 Mbps.
 
-.. list-table:: First good bit after the supply rises (``signoff sim signoff/fskd.toml powerup --corner C`` at b97f644, delay element extracted)
+.. list-table:: First good bit after the supply rises (``signoff sim signoff/fskd.toml powerup --corner C`` at 343834b, delay element extracted)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -145,15 +145,15 @@ from 0 in 100 ns with the carrier already on and a 64-bit PRBS-7 pattern at
    * - First bit after which every bit is right
      - 19
      - 31
-     - 10
+     - 14
    * - Its start after vdd starts to rise
      - 3.8 us
      - 6.2 us
-     - 2.0 us
+     - 2.8 us
    * - Least sampling margin from that bit on
-     - 6.5 ns
-     - 0.5 ns
-     - 2.4 ns
+     - 8.0 ns
+     - 2.0 ns
+     - 15.0 ns
 
 A link must therefore wait about 7 us after the supply rises before its
 first frame. The margin is small just after the first good bit, because Td
@@ -720,9 +720,10 @@ the limiter's input noise (the larger of its 5 and 10 MHz figures) divided
 by the carrier's slope at the crossing, and each Td by the comparator's and
 the mirror's jitter added in rms. The model's parameters come from the
 model bench at the corner's supply and at vdd + vstep, both run by the
-target. The run below was made at ecc62c3 with the model and model bench
-of this release (model, with its block runs on the extracted delay element
-and the other blocks' schematics).
+target. The run below was made at 343834b (model, with its block runs on
+the extracted delay element and the other blocks' schematics). Later
+commits changed only the td deck's largest time step, which enters here
+through the check at vdd + vstep.
 
 .. list-table:: Supply and noise terms of the model
    :header-rows: 1
@@ -737,36 +738,40 @@ and the other blocks' schematics).
      - -2.47, -3.53
      - -0.68, -1.26
    * - K_IRAMP, 1/V
-     - 0.0009
-     - 0.0042
-     - 0.0035
+     - 0.0046
+     - 0.0076
+     - 0.0068
    * - K_FIX, ns/V
-     - -2.32
-     - -15.15
-     - -1.39
+     - -1.30
+     - -11.15
+     - -0.31
    * - K_IDYN, 1/V
-     - 0.087
-     - 0.066
-     - 0.145
+     - 0.086
+     - 0.058
+     - 0.152
    * - TAU_GATE, ns
-     - 397
-     - 471
-     - 277
+     - 409
+     - 2940
+     - 194
    * - Q_JUMP, fC/V
-     - 20.0
-     - 18.7
-     - 43.2
+     - 19.9
+     - 18.0
+     - 41.9
    * - limiter input noise, uV rms
      - 156.5
      - 146.0
      - 183.4
    * - Td jitter, 10 / 5 MHz range, ps rms
-     - 94.5 / 156.9
-     - 101.0 / 169.9
-     - 87.8 / 143.1
+     - 95.9 / 159.8
+     - 102.5 / 173.2
+     - 88.4 / 144.6
 
+TAU_GATE is poorly set by reads that end 200 ns after the step. The slow
+corner's 2.9 us is likely too long, because the earlier fit with a step
+300 ns before the release (failure note 6.6) gave 471 ns there. A longer
+TAU_GATE keeps the excess current of a ripple edge for more bits.
 The supply terms were checked against the transistors in the same run.
-At vdd + vstep the model's Td is within 0.14 %, 0.22 % and 0.12 % of the td
+At vdd + vstep the model's Td is within 0.17 %, 0.21 % and 0.10 % of the td
 deck at tt, slow and fast. On the tdstep bench's steps the model gives the
 moves below, against the ``tdstep`` rows of section 4 (extracted).
 
@@ -779,17 +784,17 @@ moves below, against the ``tdstep`` rows of section 4 (extracted).
      - slow
      - fast
    * - 10 MHz, model / extracted
-     - 1.22 / 1.26 %
-     - 1.91 / 1.82 %
-     - 2.26 / 2.16 %
+     - 1.17 / 1.22 %
+     - 1.65 / 1.59 %
+     - 2.15 / 2.11 %
    * - 5 MHz, model / extracted
-     - 1.00 / 0.99 %
-     - 1.33 / 1.35 %
-     - 1.57 / 1.54 %
+     - 0.98 / 0.95 %
+     - 1.25 / 1.19 %
+     - 1.43 / 1.48 %
 
 The model was also run on the benches' own 64-bit PRBS-7 records with the
-ripple and without noise. Its sampling margin is 0.1 to 1.2 ns above that
-of the transistors (section 4), with no bit error.
+ripple and without noise. Its sampling margin is from 0.4 ns below to
+1.1 ns above that of the transistors (section 4), with no bit error.
 
 .. list-table:: Long records of the model, 10220 bits each
    :header-rows: 1
@@ -803,40 +808,40 @@ of the transistors (section 4), with no bit error.
      - 64-bit margin, extracted
    * - tt, 5 Mbps
      - 0
-     - 19.50 ns
+     - 21.06 ns
      - 25.11 ns
-     - 19.73 ns
-     - 19.50 ns
+     - 21.29 ns
+     - 21.02 ns
    * - slow, 5 Mbps
      - 0
-     - 6.65 ns
+     - 8.27 ns
      - 25.14 ns
-     - 6.82 ns
-     - 6.59 ns
+     - 8.45 ns
+     - 8.01 ns
    * - fast, 5 Mbps
      - 0
-     - 15.15 ns
-     - 17.46 ns
-     - 15.34 ns
-     - 14.94 ns
+     - 13.61 ns
+     - 15.88 ns
+     - 13.80 ns
+     - 13.44 ns
    * - tt, 2.5 Mbps
      - 0
-     - 38.23 ns
-     - 39.78 ns
-     - 38.75 ns
-     - 37.54 ns
+     - 38.04 ns
+     - 39.54 ns
+     - 38.57 ns
+     - 37.50 ns
    * - slow, 2.5 Mbps
      - 0
-     - 34.32 ns
+     - 34.84 ns
      - 50.24 ns
-     - 34.80 ns
-     - 34.38 ns
+     - 35.34 ns
+     - 35.76 ns
    * - fast, 2.5 Mbps
      - 0
-     - 13.60 ns
-     - 15.93 ns
-     - 13.99 ns
-     - 13.91 ns
+     - 14.02 ns
+     - 16.31 ns
+     - 14.42 ns
+     - 13.98 ns
 
 Every bit of every record was received. The least margin of the long
 records is 0.2 to 0.5 ns below that of the quiet 64-bit records, which
@@ -911,8 +916,8 @@ electrical violations (``signoff sim signoff/fskd.toml flow``).
 
 ngspice has no periodic noise analysis, so these figures are estimates
 from .noise at a DC operating point, integrated from 1 kHz to 10 GHz
-(``make noise``, benches noise_limiter, noise_comp and noise_mirror, delay
-element extracted, other blocks schematic). The limiter's noise is
+(``make noise`` at 343834b, benches noise_limiter, noise_comp and
+noise_mirror, delay element extracted, other blocks schematic). The limiter's noise is
 referred to rf_in through its gain at the carrier and divided by the
 carrier's slope at the crossing (2πfA, A = 100 mV). The comparator's noise
 is referred to its input at the trip point and divided by the ramp's
@@ -940,13 +945,13 @@ time. The figures are listed below.
      - 23.2
      - 29.2
    * - comparator input noise, uV rms
-     - 88
-     - 83
-     - 104
+     - 103
+     - 99
+     - 111
    * - Td jitter from the comparator, 10 / 5 MHz range, ps rms
-     - 26 / 51
-     - 27 / 53
-     - 28 / 54
+     - 31 / 59
+     - 33 / 63
+     - 30 / 58
    * - Td jitter from the mirror, 10 / 5 MHz range, ps rms
      - 91 / 148
      - 97 / 161
@@ -968,5 +973,5 @@ add each resistor's own noise sources. Every jitter figure is below
 No block has feedback around an amplifier or a self-biased reference.
 Every bias comes from the ``iref`` pin through mirrors, so there is no
 second operating point to start from and no loop to compensate. The
-power-up bench gives the first good bit after 3.8, 6.2 and 2.0 us at tt,
+power-up bench gives the first good bit after 3.8, 6.2 and 2.8 us at tt,
 slow and fast (section 3.3).

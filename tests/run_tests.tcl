@@ -164,8 +164,9 @@ foreach {name params exit_code text} $record_cases {
 # Supply-step fit of the model bench
 # ------------------------------------------------------------------
 # Ramp changes made from known terms, for a step up and a step down, must
-# give those terms back; the first and third reads swapped, equal changes
-# or a word in place of a number must fail.
+# give those terms back, and straight reads give the longest decay; the
+# first and third reads swapped, equal changes or a word in place of a
+# number must fail.
 source tools/step_fit.tcl
 proc step_changes {jump gain tau} {
     return [lmap t $step_fit::read_ns {expr {$jump + $gain * [step_fit::excess $t $tau]}}]
@@ -180,6 +181,7 @@ lassign [step_changes 1.5e-3 3.0e-5 400.0] first second third
 set step_cases [list \
     step_up      [step_changes 1.5e-3 3.0e-5 400.0]      {0.0015 3e-05 400} \
     step_down    [step_changes -2.0e-3 -1.0e-5 150.0]    {-0.002 -1e-05 150} \
+    step_straight [list 1.0e-3 2.5e-3 4.0e-3]           {7.944e-05 2.002e-05 1e+05} \
     step_swapped [list $third $second $first]            {error: no gate filter time fits} \
     step_flat    [list $first $first $third]             {error: the excess current left no trace} \
     step_garbled [list $first $second 1.2e-3x]           {error: } \

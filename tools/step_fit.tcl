@@ -32,18 +32,24 @@ proc step_fit::fit {d_first d_second d_third} {
     }
 
     # tau from the curvature of the three reads
+    # Reads up to 10 % past a straight line show no decay within them, so
+    # tau is taken at its bound; more than that is no decaying current.
     set target [expr {($d_third - $d_second) / ($d_second - $d_first)}]
     set low  10.0
     set high 1.0e5
-    if {($target - [ratio $low]) * ($target - [ratio $high]) > 0} {
+    if {$target <= [ratio $low] || $target > 1.1} {
         error "no gate filter time fits the ratio $target"
     }
-    for {set i 0} {$i < 100} {incr i} {
-        set tau [expr {sqrt($low * $high)}]
-        if {([ratio $tau] - $target) * ([ratio $low] - $target) > 0} {
-            set low $tau
-        } else {
-            set high $tau
+    if {$target >= [ratio $high]} {
+        set tau $high
+    } else {
+        for {set i 0} {$i < 100} {incr i} {
+            set tau [expr {sqrt($low * $high)}]
+            if {([ratio $tau] - $target) * ([ratio $low] - $target) > 0} {
+                set low $tau
+            } else {
+                set high $tau
+            }
         }
     }
 

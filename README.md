@@ -44,13 +44,13 @@ simulated from its extraction, and every other block from its schematic with est
 | bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0                  | ber2m5, delay element extracted  |
 | power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 84.2 µW (tt)       | power, delay element extracted   |
 | model Td against transistors              | 4 %                | 0.078 % (slow)     | model, delay element extracted   |
-| bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 6.65 ns (slow, 5 Mbps) | make model-ber, model |
+| bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 8.27 ns (slow, 5 Mbps) | make model-ber, model |
 | logic bench, reset test, flow slack       | 0 failures, 0 ns   | 0, 0, 0.158 ns     | logic, flow                      |
 
 The 1 % goal for the supply step is missed (2.11 % at fast), mostly because the mirror is drawn as split halves
 for its common-centroid row (doc/failures.rst, note 2.12). The long model records carry the ripple and seeded
 jitter from the .noise estimates. They were run outside CI, and the model's step response and 64-bit margins
-agree with the transistors within 0.1 % and 1.2 ns (datasheet section 10.2).
+agree with the transistors within 0.1 % and 1.1 ns (datasheet section 10.2).
 
 ## 2. Pins
 
@@ -99,7 +99,7 @@ The runs outside CI are make targets as well.
 at one corner while a block is worked on. The passive crossings use crossings/fskd_crossings.toml, which adds two
 corners to signoff/fskd.toml and is kept outside signoff/ so that CI does not take it.
 
-![carrier, ckin, clk and data at tt, from make demo at b97f644 with the delay element extracted](doc/demod_tt.png)
+![carrier, ckin, clk and data at tt, from make demo at 343834b with the delay element extracted](doc/demod_tt.png)
 
 ## 4. Sign-off
 
