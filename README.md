@@ -29,13 +29,13 @@ stimulation microsystems" (Journal of Zhejiang University SCIENCE A, 2006), Meth
 ## 1. Results
 
 The table gives the worst figure over the tt, slow and fast corners for every row of the specification. The
-figures come from `make test` (`signoff run signoff/fskd.toml`) at commit 8cc31c5. The delay element is drawn and
+figures come from `make test` (`signoff run signoff/fskd.toml`) at commit 726343e. The delay element is drawn and
 simulated from its extraction, and every other block from its schematic with estimated wire loads. Td comes from
 30 fixed-seed mismatch samples a corner. doc/datasheet.rst has every corner, the crossings and the mismatch runs.
 
 | row                                       | limit              | worst over corners | bench, kind                      |
 |-------------------------------------------|--------------------|--------------------|----------------------------------|
-| Td, 10 MHz range                          | 105 to 145 ns      | 113.7 to 141.9 ns  | td, delay element extracted      |
+| Td, 10 MHz range                          | 105 to 145 ns      | 113.8 to 141.9 ns  | td, delay element extracted      |
 | Td, 5 MHz range                           | 210 to 290 ns      | 212.5 to 266.8 ns  | td, delay element extracted      |
 | Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 2.11 % (fast)      | tdstep, delay element extracted  |
 | Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 1.48 % (fast)      | tdstep, delay element extracted  |
@@ -43,7 +43,7 @@ simulated from its extraction, and every other block from its schematic with est
 | bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0                  | ber5m, delay element extracted   |
 | bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0                  | ber2m5, delay element extracted  |
 | power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 84.2 µW (tt)       | power, delay element extracted   |
-| model Td against transistors              | 4 %                | 0.078 % (slow)     | model, delay element extracted   |
+| model Td against transistors              | 4 %                | 0.073 % (slow)     | model, delay element extracted   |
 | bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 8.27 ns (slow, 5 Mbps) | make model-ber, model |
 | logic bench, reset test, flow slack       | 0 failures, 0 ns   | 0, 0, 0.158 ns     | logic, flow                      |
 
