@@ -585,8 +585,8 @@ sampling margin over the samples.
    * - ber2m5, 64 bits at 2.5 Mbps with ripple
      - 0
      - 30.94 to 38.96 ns
-     - BER2M5_FAST_ERRORS
-     - BER2M5_FAST_MARGIN
+     - 0
+     - 11.43 to 17.52 ns
 
 Every sample received every bit, and every least margin is above the 5 ns
 of the own margin rows. The narrowest is a 0-bit of ber5m at slow, where

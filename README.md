@@ -122,11 +122,15 @@ recorded below.
 | `.ci/run` on a clean clone, SIGNOFF OPEN      | 8 cores | 801 s (13 min) |
 | `.ci/run` on a clean clone at 9aac3d8, delay element drawn, fskd_delay SIGNOFF PASS, fskd SIGNOFF OPEN | 8 cores | 793 s (13 min) |
 | `.ci/run` on a clean clone at 2056f3d, with model, logic and flow, both configurations SIGNOFF PASS | 8 cores | 903 s (15 min) |
+| `.ci/run` on a clean clone at 89baeab, 4u/1.6u comparator mirror, empty pending list, both configurations SIGNOFF PASS | 8 cores, a 3-core mismatch run beside it | 1301 s (22 min) |
 
 The first two runs were of the first cut with every block on its schematic. The third adds the layout, its DRC,
 LVS and extracted benches, the duty rows with 30 samples at each corner and two planted faults. It ended with
 SIGNOFF OPEN on signoff/fskd.toml because items of signoff/pending were still open. The fourth adds the model
-bench, the word logic's benches and flow and the last two faults, and 51 own tests passed.
+bench, the word logic's benches and flow and the last two faults, and 51 own tests passed. The fifth ran with
+`make mismatch` using three cores beside it for most of its time: 75 own tests passed, fskd_delay and fskd ended
+with SIGNOFF PASS (28 of 28 spec items, 3 of 3 faults), and its figures equal those of `make test` at 726343e that
+the datasheet gives. The commit after it changes only the datasheet, the README and two plots.
 
 ## 5. Files
 
