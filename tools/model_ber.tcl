@@ -26,6 +26,18 @@ proc number {value what} {
     return $value
 }
 
+# A model testbench on the parameters in FOLDER, returning its output
+proc model_run {folder bench options} {
+    global root
+    set build [file join $folder $bench.vvp]
+    if {[catch {exec iverilog -g2012 -I $folder -I $root/model {*}$options -o $build \
+            $root/model/fskd_model.sv $root/model/$bench.sv 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    if {[catch {exec vvp -n $build 2>@1} output]} { fail "vvp: $output" }
+    return $output
+}
+
 # ------------------------------------------------------------------
 # One record of the model
 # ------------------------------------------------------------------
@@ -36,15 +48,10 @@ proc record {params bit_ns range bits vstep prbs margins out} {
     if {![file readable $params]} { fail "cannot read the parameters $params" }
     file mkdir $out
     file copy -force $params [file join $out fskd_params.svh]
-    set build [file join $out tb_ber.vvp]
     if {$prbs ni {7 9}} { fail "no PRBS-$prbs pattern" }
     set options [list -P tb_ber.BIT_NS=$bit_ns -P tb_ber.RANGE_5M=$range -P tb_ber.BITS=$bits -P tb_ber.VSTEP=$vstep -P tb_ber.PRBS=$prbs]
     if {$margins ne ""} { lappend options -P "tb_ber.MARGINS=\"$margins\"" }
-    if {[catch {exec iverilog -g2012 -I $out {*}$options -o $build \
-            $root/model/fskd_model.sv $root/model/tb_ber.sv 2>@1} message]} {
-        fail "iverilog: $message"
-    }
-    if {[catch {exec vvp -n $build 2>@1} output]} { fail "vvp: $output" }
+    set output [model_run $out tb_ber $options]
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -74,18 +81,6 @@ if {[lindex $argv 0] eq "record"} {
         puts "$name = [dict get $figures $name]"
     }
     exit 0
-}
-
-# A model testbench on the parameters in FOLDER, returning its output
-proc model_run {folder bench options} {
-    global root
-    set build [file join $folder $bench.vvp]
-    if {[catch {exec iverilog -g2012 -I $folder -I $root/model {*}$options -o $build \
-            $root/model/fskd_model.sv $root/model/$bench.sv 2>@1} message]} {
-        fail "iverilog: $message"
-    }
-    if {[catch {exec vvp -n $build 2>@1} output]} { fail "vvp: $output" }
-    return $output
 }
 
 # ------------------------------------------------------------------
