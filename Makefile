@@ -25,7 +25,7 @@ unit:
 	tclsh tests/run_tests.tcl
 
 signoff:
-	$(SIGNOFF) run signoff/fskd_delay.toml
+	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 test:
@@ -33,10 +33,10 @@ test:
 	@$(MAKE) --no-print-directory layout > build/layout.log 2>&1; echo $$? > build/layout.status; tail -n 3 build/layout.log
 	@$(MAKE) --no-print-directory rules > build/rules.log 2>&1; echo $$? > build/rules.status; cat build/rules.log
 	@tclsh tests/run_tests.tcl > build/unit.log 2>&1; echo $$? > build/unit.status; cat build/unit.log
-	@$(SIGNOFF) run signoff/fskd_delay.toml; echo $$? > build/signoff_delay.status
+	@for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml; echo $$? > build/signoff_$$cell.status; done
 	@$(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status
 	@echo "Pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
-	@status=0; for step in layout rules unit signoff_delay signoff; do \
+	@status=0; for step in layout rules unit $(foreach cell,$(DRAWN),signoff_$(cell)) signoff; do \
 	    test "$$(cat build/$$step.status)" = 0 || { echo "failed: $$step"; status=1; }; done; \
 	    tail -n 1 build/unit.log; exit $$status
 
@@ -115,22 +115,28 @@ mismatch:
 	    tail -n 3 build/mismatch/$$bench.$$corner.log; done; done
 
 # ------------------------------------------------------------------
-# Drawn delay element and the own rule measure
+# Drawn blocks and the own rule measure
 # ------------------------------------------------------------------
-MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := fskd_delay fskd_comp fskd_bias
+RESISTIVE := fskd_delay fskd_bias
 
 .PHONY: layout rules
 
-layout:
+layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+
+# Every GDS is rebuilt, because the scripts share layout/draw.tcl and a
+# planted fault patches a script in place.
+build/gds/%.gds: FORCE
 	@mkdir -p build/gds
-	@rm -f build/gds/fskd_delay.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fskd_delay.tcl > build/gds/fskd_delay.magic.log 2>&1
-	@test -s build/gds/fskd_delay.gds || { tail -n 20 build/gds/fskd_delay.magic.log; exit 1; }
-	$(PYTHON_EXE) layout/resistor_layers.py build/gds/fskd_delay.gds
-	klayout -zz -r layout/plot.py -rd gds=build/gds/fskd_delay.gds -rd png=doc/fskd_delay_layout.png
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/gds/$*.magic.log 2>&1
+	@test -s $@ || { tail -n 20 build/gds/$*.magic.log; exit 1; }
+	$(if $(filter $*,$(RESISTIVE)),$(PYTHON_EXE) layout/resistor_layers.py $@)
+	klayout -zz -r layout/plot.py -rd gds=$@ -rd png=doc/$*_layout.png
 
 rules:
-	$(PYTHON_EXE) tools/rules.py build/gds/fskd_delay.gds
+	@status=0; for cell in $(DRAWN); do $(PYTHON_EXE) tools/rules.py build/gds/$$cell.gds || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec

@@ -13,7 +13,7 @@ iref    iref   0  dc 4u
 vrange  range_5m 0  0
 
 .save v(clk) v(data) v(rf_in) v(xdut.ckin)
-.tran 0.5n 6700n 0 0.1n
+.tran 0.5n 6700n 0 0.2n
 
 .control
 run

@@ -26,7 +26,7 @@ vck       ckin     0  dc 0
 * ------------------------------------------------------------------
 xbias     vdd 0 ibias vbn vbp                 fskd_bias
 xdelay    vdd 0 iref ibias rst range_5m ramp  fskd_delay
-xcomp     vdd 0 ramp vref vbn vbp trip        fskd_comp
+xcomp     vdd 0 ramp vref vbn vbp range_5m trip fskd_comp
 xmonoflop vdd 0 ckin trip clk rstspare        fskd_monoflop
 
 xwramp    ramp  0 cparasitic c=20f
@@ -112,27 +112,27 @@ let vnout = onoise_total
 let vncomp = vnout/$gaintrip
 
 * The OSDI device totals of this summary are wrong in ngspice 45, so
-* each resistor is summed from its own sources. x8 and x0 are Magic's
-* names for XRC and XRF of the extracted fskd_delay.
+* each resistor is summed from its own sources. x0 is Magic's name for
+* XRF of the extracted fskd_bias, x27 and x42 for XRC and XRF of fskd_delay.
 let poly = 0
-let poly = poly + "onoise_total_n.xbias.xrf.nr1_body 1/f noise"^2
-let poly = poly + "onoise_total_n.xbias.xrf.nr1_body thermal noise"^2
-let poly = poly + "onoise_total_n.xbias.xrf.nr1_end 1 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xbias.xrf.nr1_end 1 resistance thermal noise"^2
-let poly = poly + "onoise_total_n.xbias.xrf.nr1_end 2 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xbias.xrf.nr1_end 2 resistance thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x8.nr1_body 1/f noise"^2
-let poly = poly + "onoise_total_n.xdelay.x8.nr1_body thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x8.nr1_end 1 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xdelay.x8.nr1_end 1 resistance thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x8.nr1_end 2 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xdelay.x8.nr1_end 2 resistance thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x0.nr1_body 1/f noise"^2
-let poly = poly + "onoise_total_n.xdelay.x0.nr1_body thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x0.nr1_end 1 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xdelay.x0.nr1_end 1 resistance thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x0.nr1_end 2 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xdelay.x0.nr1_end 2 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xbias.x0.nr1_body 1/f noise"^2
+let poly = poly + "onoise_total_n.xbias.x0.nr1_body thermal noise"^2
+let poly = poly + "onoise_total_n.xbias.x0.nr1_end 1 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xbias.x0.nr1_end 1 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xbias.x0.nr1_end 2 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xbias.x0.nr1_end 2 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x27.nr1_body 1/f noise"^2
+let poly = poly + "onoise_total_n.xdelay.x27.nr1_body thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x27.nr1_end 1 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xdelay.x27.nr1_end 1 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x27.nr1_end 2 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xdelay.x27.nr1_end 2 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x42.nr1_body 1/f noise"^2
+let poly = poly + "onoise_total_n.xdelay.x42.nr1_body thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x42.nr1_end 1 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xdelay.x42.nr1_end 1 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x42.nr1_end 2 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xdelay.x42.nr1_end 2 resistance thermal noise"^2
 let polyshare = 100*poly/vnout^2
 let vrefshare = 100*onoise_total_rvref^2/vnout^2
 

@@ -14,7 +14,7 @@ iref    iref   0  dc 4u
 vrange  range_5m 0  0
 
 .save v(clk) v(data) v(xdut.ckin) i(vdd) v(vdd)
-.tran 0.5n 7700n 0 0.1n
+.tran 0.5n 7700n 0 0.2n
 
 .control
 run

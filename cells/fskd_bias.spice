@@ -10,12 +10,16 @@ XRF   ibias vbn   vss   rppd w=0.5u l=5u b=0
 XCN   vbn   vss   cap_cmim w=12u  l=12u
 
 * PMOS reference
-XMN   vbp   vbn   vss   vss  sg13_lv_nmos w=2u   l=2u
-XMP   vbp   vbp   vdd   vdd  sg13_lv_pmos w=4u   l=2u     $ unit for 4 uA tails
+* XMNC holds the drain of XMN at the diode voltage of XMD, so that XMN copies
+* ibias at every corner: without it XMN sat at vbp, 0.5 V above XMD at fast, and
+* gave 14 % more current. XD1 and XD2 repeat XMD and XMNC, so vcn sits one
+* XMNC gate voltage above vbn.
+XMN   xn    vbn   vss   vss  sg13_lv_nmos w=2u   l=2u     $ same unit as XMD
+XMNC  vbp   vcn   xn    vss  sg13_lv_nmos w=2u   l=1u     $ cascode, shorter than XMN for headroom at slow
+XMP2  vcn   vbp   vdd   vdd  sg13_lv_pmos w=4u   l=2u     $ one tail unit feeds the cascode bias
+XD2   vcn   vcn   xd    vss  sg13_lv_nmos w=2u   l=1u     $ copy of XMNC
+XD1   xd    xd    vss   vss  sg13_lv_nmos w=2u   l=2u     $ copy of XMD
+XMP   vbp   vbp   vdd   vdd  sg13_lv_pmos w=3.8u l=2u     $ 5 % narrower than a tail unit: the tails sit at 0.13 to 0.48 V drop, the diode at 0.4 to 0.6 V
 XCP   vbp   vdd   cap_cmim w=12u  l=12u
-
-* wiring
-XCW1  ibias vss   cparasitic c=5f
-XCW2  vbp   vss   cparasitic c=5f
 
 .ends fskd_bias

@@ -6,12 +6,17 @@
 * ------------------------------------------------------------------
 * Mirror input
 * ------------------------------------------------------------------
-* The cascode gate is the iref pin itself, held 0.15 to 0.18 V below the mirror gate by
-* XRC, so the pin stays above 0.3 V at 1.08 V without a stacked diode. XRC is rppd
-* because rhigh spreads too far over temperature for that drop.
-XM1   src1  gate  vdd   vdd  sg13_lv_pmos w=40u  l=4u     $ large area for ratio matching
-XM1C  gate  iref  src1  vdd  sg13_lv_pmos w=6u   l=0.5u   $ small: little vdd coupling into ramp
-XRC   gate  iref  vss   rppd w=0.5u l=80u b=0             $ 40 kOhm: 0.2 V for src1 headroom
+* The cascode gate is the iref pin itself, held below the mirror gate by XRC, so the pin
+* stays above 0.3 V at 1.08 V without a stacked diode. XRC is rppd because rhigh spreads
+* too far over temperature for that drop.
+* Every mirror device is written as the two halves that the common-centroid row draws.
+* The kit's PMOS gets a lower threshold on a narrower finger, so a 20 um half sits about
+* 90 mV below a 40 um device, and the mirror's drop shrinks by as much.
+XM1a  src1  gate  vdd   vdd  sg13_lv_pmos w=20u  l=4u     $ large area for ratio matching
+XM1b  src1  gate  vdd   vdd  sg13_lv_pmos w=20u  l=4u
+XM1Ca gate  iref  src1  vdd  sg13_lv_pmos w=3u   l=0.5u   $ small: little vdd coupling into ramp
+XM1Cb gate  iref  src1  vdd  sg13_lv_pmos w=3u   l=0.5u
+XRC   gate  iref  vss   rppd w=0.5u l=80u b=0             $ 40 kOhm: 0.2 V for the cascode's source
 XCC   iref  vdd   cap_cmim w=20u  l=20u                   $ cascode gate follows a vdd step
 
 * ------------------------------------------------------------------
@@ -26,10 +31,14 @@ XCG   gatef vdd   cap_cmim w=30u  l=30u                   $ bypass on the filter
 * ------------------------------------------------------------------
 * Ramp and bias legs
 * ------------------------------------------------------------------
-XM2   src2  gatef vdd   vdd  sg13_lv_pmos w=40u  l=4u
-XM2C  ramp  iref  src2  vdd  sg13_lv_pmos w=6u   l=0.5u
-XM3   src3  gatef vdd   vdd  sg13_lv_pmos w=40u  l=4u
-XM3C  ibias iref  src3  vdd  sg13_lv_pmos w=6u   l=0.5u
+XM2a  src2  gatef vdd   vdd  sg13_lv_pmos w=20u  l=4u
+XM2b  src2  gatef vdd   vdd  sg13_lv_pmos w=20u  l=4u
+XM2Ca ramp  iref  src2  vdd  sg13_lv_pmos w=3u   l=0.5u
+XM2Cb ramp  iref  src2  vdd  sg13_lv_pmos w=3u   l=0.5u
+XM3a  src3  gatef vdd   vdd  sg13_lv_pmos w=20u  l=4u
+XM3b  src3  gatef vdd   vdd  sg13_lv_pmos w=20u  l=4u
+XM3Ca ibias iref  src3  vdd  sg13_lv_pmos w=3u   l=0.5u
+XM3Cb ibias iref  src3  vdd  sg13_lv_pmos w=3u   l=0.5u
 
 * ------------------------------------------------------------------
 * Reset and range switches
@@ -43,15 +52,15 @@ XMS   bot   range_5m vss vss sg13_lv_nmos w=2u   l=0.13u  $ beside the C2 array,
 * C2 has its top plate on bot and its Metal5 bottom plate on ramp. The bottom
 * plate carries most of a unit's capacitance to vss, and on bot that would
 * count twice in Td10 but not at all in Td5.
-XC1a  ramp  vss   cap_cmim w=12.11u l=12.11u              $ 222 fF unit, centres both Td windows
-XC1b  ramp  vss   cap_cmim w=12.11u l=12.11u
-XC1c  ramp  vss   cap_cmim w=12.11u l=12.11u
-XC1d  ramp  vss   cap_cmim w=12.11u l=12.11u
-XC1e  ramp  vss   cap_cmim w=12.11u l=12.11u
-XC2a  bot   ramp  cap_cmim w=12.11u l=12.11u
-XC2b  bot   ramp  cap_cmim w=12.11u l=12.11u
-XC2c  bot   ramp  cap_cmim w=12.11u l=12.11u
-XC2d  bot   ramp  cap_cmim w=12.11u l=12.11u
-XC2e  bot   ramp  cap_cmim w=12.11u l=12.11u
+XC1a  ramp  vss   cap_cmim w=12.03u l=12.03u              $ 219 fF unit, smallest that keeps the 5 MHz ramp at 202 ns at fast
+XC1b  ramp  vss   cap_cmim w=12.03u l=12.03u
+XC1c  ramp  vss   cap_cmim w=12.03u l=12.03u
+XC1d  ramp  vss   cap_cmim w=12.03u l=12.03u
+XC1e  ramp  vss   cap_cmim w=12.03u l=12.03u
+XC2a  bot   ramp  cap_cmim w=12.03u l=12.03u
+XC2b  bot   ramp  cap_cmim w=12.03u l=12.03u
+XC2c  bot   ramp  cap_cmim w=12.03u l=12.03u
+XC2d  bot   ramp  cap_cmim w=12.03u l=12.03u
+XC2e  bot   ramp  cap_cmim w=12.03u l=12.03u
 
 .ends fskd_delay

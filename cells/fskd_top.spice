@@ -16,7 +16,7 @@ xschmitt  vdd vss lim ckin                      fskd_schmitt
 * ------------------------------------------------------------------
 xbias     vdd vss ibias vbn vbp                 fskd_bias
 xdelay    vdd vss iref ibias rst range_5m ramp  fskd_delay
-xcomp     vdd vss ramp vref vbn vbp trip        fskd_comp
+xcomp     vdd vss ramp vref vbn vbp range_5m trip fskd_comp
 xmonoflop vdd vss ckin trip clk rst             fskd_monoflop
 
 * ------------------------------------------------------------------

@@ -21,16 +21,19 @@ Schmitt trigger with about 0.35 V of hysteresis squares it into ``ckin``. The
 first rising ``ckin`` edge of a bit sets a static latch, which drives ``clk``
 high and releases the ramp. A cascoded PMOS mirror of the 4 uA reference
 charges C1, or C1 plus an equal C2 on the 5 MHz range, and a PMOS-input
-comparator resets the latch when the ramp crosses the 0.4 V reference. The
-latch then holds the ramp at vss until the next bit. A falling-edge
+comparator resets the latch when the ramp crosses the 0.4 V reference. On
+the 5 MHz range the comparator holds its output for about 15 ns more, from a
+MIM cap charged by one bias unit, so that its delay tracks Td over the
+corners and both ranges share one pair of equal arrays. The latch then holds the ramp at vss until the next bit. A falling-edge
 flip-flop samples ``ckin`` at the end of Td and drives ``data`` with its
 inverse. The ramp and bias legs of the mirror take their gate through a
 filter of about 1 us, so that the charge drawn by the ``iref`` pin on a
 supply step reaches one ramp only in part.
 
-The delay element and its mirror (fskd_delay) are drawn and simulated from
-their extraction. Every other block is simulated from its schematic with
-estimated wire loads.
+The delay element (fskd_delay), the comparator (fskd_comp) and the bias
+(fskd_bias) are drawn and simulated from their extraction. The limiter, the
+Schmitt trigger, the monoflop and the flip-flop are simulated from their
+schematics with estimated wire loads.
 
 2. Pins
 =======
@@ -77,14 +80,15 @@ The pins of ``fskd_top`` are listed in subcircuit order.
 ----------
 
 Td is the width of ``clk``. It equals C VREF / IREF plus the fixed delay of
-the comparator and the latch (t_fix). C is C1 plus the ramp node's
+the comparator and the latch (t_fix), and t_fix holds the comparator's
+range delay on the 5 MHz range. C is C1 plus the ramp node's
 parasitic capacitance, and on the 10 MHz range also C2 in series with the
 capacitance of its floating plate. The monoflop ignores the second f0 edge
 of a 0-bit, because it is still busy. Bit sync holds while
 1/f0 < Td < 3/(2 f0) with margin for sampling, which gives the windows of
-section 4. C1 and C2 are five 222 fF MIM units each.
+section 4. C1 and C2 are five 219 fF MIM units each.
 
-.. list-table:: Timing at tt (``signoff sim signoff/fskd.toml ramp --corner tt`` at 343834b, delay element extracted)
+.. list-table:: Timing at tt (block runs of the model bench, ``make model-params``, this release, delay element, comparator and bias extracted)
    :header-rows: 1
    :widths: 40 20 20
 
@@ -92,17 +96,17 @@ section 4. C1 and C2 are five 222 fF MIM units each.
      - 10 MHz range
      - 5 MHz range
    * - Ramp time to vref
-     - 119.2 ns
-     - 229.5 ns
+     - 117.8 ns
+     - 226.6 ns
    * - Ramp-node capacitance (ramp time IREF / VREF)
-     - 1.192 pF
-     - 2.295 pF
+     - 1.174 pF
+     - 2.267 pF
    * - Comparator delay
-     - 7.4 ns
-     - 8.8 ns
+     - 8.3 ns
+     - 22.9 ns
    * - Ramp cleared after trip
-     - 3.8 ns
-     - 3.2 ns
+     - 8.3 ns
+     - 8.0 ns
 
 The waveforms below come from ``make demo`` at 343834b (demod bench at tt, delay
 element extracted). The carrier starts misaligned in idle 0-bits, and the
@@ -253,26 +257,45 @@ table below gives the margin of each row at its worst end.
 
 .. list-table:: Margins at the ends of each row (same runs)
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 18 18
 
    * - Row
      - Low end
+     - Low end at 726343e
      - High end
+     - High end at 726343e
    * - Td, 10 MHz range
-     - 8.8 ns above 105 ns (fast)
-     - 3.1 ns below 145 ns (slow)
+     - 8.1 ns above 105 ns (fast)
+     - 8.8 ns
+     - 3.7 ns below 145 ns (slow)
+     - 3.1 ns
    * - Td, 5 MHz range
-     - 2.5 ns above 210 ns (fast)
-     - 23.2 ns below 290 ns (slow)
+     - 11.2 ns above 210 ns (fast)
+     - 2.5 ns
+     - 8.1 ns below 290 ns (slow)
+     - 23.2 ns
    * - Td move for a step
      -
+     -
+     - STEPMARGIN
      - 0.89 % below 3 % (10 MHz, fast)
    * - Power
      -
+     -
+     - POWERMARGIN
      - 65.8 uW below 150 uW
    * - Model Td against transistors
      -
+     -
+     - MODELMARGIN
      - 3.93 % below 4 % (slow)
+
+The range delay in the comparator lifts Td5 by about 15 ns at every corner,
+which gives the 5 MHz row room at both ends. Td10 misses the aim of 5 ns
+at its slow end, and its fast end and Td5's slow end are narrower than
+before. The delay element's 5 MHz ramp row at fast keeps the arrays from
+shrinking further, and the MIM's 10 % alone spans 23 ns of Td10's 40 ns
+window (failure note 7.10, pending list).
 
 The 1 % goal for the supply step is missed at every corner on the 10 MHz
 range and at slow and fast on the 5 MHz range (failure note 2.12). The
@@ -385,36 +408,68 @@ The limiter's input-referred offset, taken from the duty spread over the
 samples, is about 1.8 mV (one sigma), or 5.4 to 5.6 mV at 3 sigma, against
 3 mV in the edge budget (failure note 3.7). The duty rows hold with it.
 
-6. Delay element layout
-=======================
+6. Layout of the drawn blocks
+=============================
 
-fskd_delay is drawn by layout/fskd_delay.tcl from the kit's device
-generators (``make layout``). The three mirror legs and their cascodes sit
-in a common-centroid row with dummies, each leg in two halves. C1 and C2
-are interdigitated in ABBA order inside a ring of dummy units, C2 with its
-top plate on its floating node ``bot`` and the range switch beside it. The
-filter resistor and its bypass sit over the mirror's NWell on vdd.
+The delay element, the comparator and the bias are drawn by Magic scripts
+from the kit's device generators (``make layout``), with the drawing
+procedures that all three share in layout/draw.tcl. Each block has its own
+configuration of kind analog, which holds it to the kit's DRC deck with no
+error, an LVS match and one row on the block alone at tt, slow and fast on
+its extraction. signoff/fskd.toml simulates all three from their
+extractions. The figures of this section come from the CI run of this
+release (``make test``).
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Block
+     - Area
+     - Own sign-off
+   * - fskd_delay
+     - 16888 um2
+     - ``signoff run signoff/fskd_delay.toml``, SIGNOFF PASS
+   * - fskd_comp
+     - 1752 um2
+     - ``signoff run signoff/fskd_comp.toml``, SIGNOFF PASS
+   * - fskd_bias
+     - 1055 um2
+     - ``signoff run signoff/fskd_bias.toml``, SIGNOFF PASS
+
+The project's own measure of two kit rules (``make rules``) gives at most
+3.5 um from an N+ area outside an NWell to a substrate tie in any block,
+against 20 um (LU.b), and no wide-metal spacing violation.
+
+6.1 Delay element
+-----------------
+
+The three mirror legs and their cascodes sit in a common-centroid row with
+dummies, each leg in two halves, and the schematic lists the same halves
+(failure note 7.8). C1 and C2 are interdigitated in ABBA order inside a
+ring of dummy units, C2 with its top plate on its floating node ``bot``
+and the range switch beside it. The filter resistor and its bypass sit over
+the mirror's NWell on vdd. The unit is 12.03 um square (219 fF), the
+smallest that keeps the 5 MHz ramp at or above 202 ns at fast.
 
 .. image:: fskd_delay_layout.png
    :width: 600
 
-The block passes the kit's DRC deck with no error and matches its
-schematic in LVS (``signoff run signoff/fskd_delay.toml`` in ``make test``
-at 92bb173). Its area is 16975 um2. The table gives the extracted
-capacitances that set Td and its supply rejection.
+The table gives the extracted capacitances that set Td and its supply
+rejection.
 
-.. list-table:: Extracted wiring capacitance (``signoff extract``)
+.. list-table:: Extracted wiring capacitance of fskd_delay
    :header-rows: 1
    :widths: 40 20
 
    * - Nodes
      - Capacitance
    * - ramp to vss
-     - 29.8 fF
+     - 29.5 fF
    * - bot to vss
-     - 8.4 fF
+     - 8.3 fF
    * - bot to ramp
-     - 11.2 fF
+     - 11.1 fF
    * - gatef to vss
      - 4.5 fF
    * - gate to vss
@@ -423,7 +478,7 @@ capacitances that set Td and its supply rejection.
 The block's own rows hold the ramp time to 0.4 V on its own (``delay``
 bench, 20 fF of route and a comparator input on the ramp).
 
-.. list-table:: Ramp time of the block alone (extracted, same run)
+.. list-table:: Ramp time of the block alone (extracted)
    :header-rows: 1
    :widths: 30 20 16 16 16
 
@@ -434,18 +489,126 @@ bench, 20 fF of route and a comparator input on the ramp).
      - fast
    * - 10 MHz range
      - 97 to 135 ns
-     - 117.9 ns
-     - 129.0 ns
-     - 106.4 ns
+     - 116.4 ns
+     - 127.4 ns
+     - 105.1 ns
    * - 5 MHz range
      - 202 to 280 ns
-     - 228.0 ns
-     - 250.1 ns
-     - 205.3 ns
+     - 225.1 ns
+     - 246.9 ns
+     - 202.7 ns
 
-The project's own measure of two kit rules (``make rules``) gives 0.61 um
-as the largest distance from an N+ area outside an NWell to a substrate
-tie, against 20 um (LU.b), and no wide-metal spacing violation.
+6.2 Comparator
+--------------
+
+The input pair stands in one row D A B B A D, each device in two halves,
+in its own NWell tied to ``tail``. The load mirror lies below it in the
+same order, each pair drain straight above the mirror drain of its net.
+The three tail units, the second stage's load and the range delay's two
+bias units share one row on vdd beside the pair. The range delay and the
+output gate are stacked PMOS over NMOS. XCR sits over the pair and XCD
+over the range delay. The ramp input enters on Metal2 at the block's edge
+and runs only over the pair, away from o2, out and the vdd tie.
+
+.. image:: fskd_comp_layout.png
+   :width: 600
+
+The ramp input is the node whose capacitance enters Td directly. The table
+gives its extracted wiring and the gate capacitance of the input device
+XM1 (both halves), from an operating point of the ``comp`` bench's
+schematic at tt, slow and fast.
+
+.. list-table:: Capacitance on the comparator's nodes
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Node
+     - Capacitance
+     - Parts
+   * - inp, wiring (extracted)
+     - 3.16 fF
+     - 1.44 fF to tail, 1.14 fF to vss, 0.33 fF to inn, 0.23 fF to o1n, none to o2, out or vdd
+   * - inp, gate of XM1 at the crossing
+     - 35.2 to 36.4 fF
+     - 36.2 fF at tt, 35.2 fF at slow, 36.4 fF at fast, with inp = inn = 0.4 V
+   * - inp, gate of XM1 with the ramp at 0 V
+     - 41.1 to 44.9 fF
+     - at the ramp's start
+   * - tail, wiring
+     - 10.68 fF
+     -
+   * - o1, wiring
+     - 5.89 fF
+     -
+   * - o2, wiring
+     - 6.03 fF
+     -
+
+The block's own row is its trip delay on a ramp of the 10 MHz slope (0.4 V
+in 118 ns), from the ramp's crossing of vref to ``out``, with diode biases
+of 4 uA and a kit inverter and 10 fF on ``out`` (``comp`` bench). The same
+delay on the 5 MHz slope through the range delay is given without a row.
+
+.. list-table:: Trip delay of the comparator alone
+   :header-rows: 1
+   :widths: 30 20 16 16 16
+
+   * - Figure
+     - Bound
+     - tt
+     - slow
+     - fast
+   * - 10 MHz slope, extracted
+     - 4 to 12 ns
+     - 8.71 ns
+     - 9.77 ns
+     - 8.59 ns
+   * - 5 MHz slope, extracted
+     -
+     - 23.83 ns
+     - 28.98 ns
+     - 21.30 ns
+   * - 10 MHz slope, schematic
+     -
+     - 7.82 ns
+     - 8.75 ns
+     - 7.80 ns
+
+6.3 Bias
+--------
+
+The NMOS units (two dummies, XD1, XMD and XMN) stand in one row with their
+drains on the same side, followed by the 1 um cascodes XD2 and XMNC between
+their own dummies, all on one substrate tie. XMP and XMP2 stand side by
+side in the same orientation, each in its own guarded well, with XCN over
+the NMOS units and XCP over the PMOS pair. XRF stands at the row's end.
+
+.. image:: fskd_bias_layout.png
+   :width: 600
+
+The block's own rows give the current that vbp and vbn set in a unit tail,
+with the tail's drain held where it sits at tt in the whole circuit
+(``bias`` bench). vbn carries 8.2 fF of extracted wiring and vbp 11.7 fF.
+
+.. list-table:: Unit tail currents of the bias alone (extracted)
+   :header-rows: 1
+   :widths: 30 20 16 16 16
+
+   * - Figure
+     - Bound
+     - tt
+     - slow
+     - fast
+   * - PMOS tail on vbp, drain at 0.92 V
+     - 3.6 to 4.4 uA
+     - 4.10 uA
+     - 3.77 uA
+     - 4.20 uA
+   * - NMOS tail on vbn, drain at 0.44 V
+     - 3.6 to 4.4 uA
+     - 4.09 uA
+     - 4.02 uA
+     - 4.16 uA
 
 7. Crossings of the ranges
 ==========================
@@ -598,12 +761,30 @@ led to the 4u/1.6u mirror.
 9. Open items of this release
 =============================
 
-No row of the specification is open, and the project's pending list is
-empty. Two figures miss a goal that gates nothing. The 1 % stretch goal of
-the supply step is missed (2.11 % at fast, failure note 2.12), and the
-limiter's offset is about 5.5 mV at 3 sigma against the 3 mV of the edge
-budget (failure note 3.7), while every duty and margin row holds with it.
-The noise estimates are in section 11.
+Every row of the specification holds with the delay element, the
+comparator and the bias extracted. The pending list holds the items below,
+and ``make test`` prints it.
+
+.. list-table:: Pending list
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Reason
+   * - td_end_margins
+     - Td10 ends 3.7 ns inside 145 ns at slow against the aim of 5 ns, and
+       Td10's fast end (8.1 ns) and Td5's slow end (8.1 ns) are narrower
+       than before (8.8 and 23.2 ns), failure note 7.10
+   * - DR-17, DR-19
+     - the carrier detect and its clear of the word logic are not built
+   * - DR-21
+     - the input-range and ripple sweeps to failure are not built
+
+Two figures miss a goal that gates nothing. The 1 % stretch goal of the
+supply step is missed at slow and fast (failure notes 2.12, 7.8 and 7.9),
+and the limiter's offset is about 5.5 mV at 3 sigma against the 3 mV of
+the edge budget (failure note 3.7), while every duty and margin row holds
+with it. The noise estimates are in section 11.
 
 10. Model, word logic and flow
 ==============================

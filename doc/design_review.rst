@@ -245,3 +245,71 @@ shows.
      - 200 fF from ``iref`` to vss in every bench, given in the datasheet
        as the most allowed on the pin, and the gate filter of DR-12.
      - ``tdstep`` at every corner
+
+5. Review of the timer and front-end plan
+=========================================
+
+The plan for the drawn comparator and bias, the wider Td margins, the
+carrier detect and the sweeps to failure was reviewed by hand. DR-18 and
+DR-20 belong to the timer and are closed here. DR-17, DR-19 and DR-21
+belong to the front end and the carrier detect, which are not built yet,
+so they stay open in the pending list until that work covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 40 40 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-17
+     - breaks ber_5m, loses a frame
+     - A carrier detect that rises 2 us after the carrier holds ``clk``
+       through the five-bit preamble of ber5m, whose carrier starts with the
+       preamble, and a gate on ``ckin`` that opens mid-bit can fire ``clk``
+       late and read a false 0.
+     - ``cd`` rises within 150 ns of a 100 mV carrier and falls within 2 us,
+       and it gates the set pulse alone through a latch transparent while
+       ``ckin`` is low. The locked benches keep their carrier starting with
+       the preamble.
+     - open: the carrier detect is not built (pending list)
+   * - DR-18
+     - breaks model_td
+     - A range delay between the comparator and the latch lies in neither
+       block run of the model, so the model's Td5 comes out about 15 ns
+       short at every corner.
+     - The range delay sits inside fskd_comp ahead of ``out``, which gains
+       a ``range_5m`` port, and the model takes the comparator's delay on
+       each range.
+     - ``model_td`` and ``td_step_5m`` at every corner
+   * - DR-19
+     - wrong words, lost frame
+     - fskd_sync is clocked by ``clk`` alone, so a carrier that fades inside
+       a word freezes its counters with ``locked`` high, and the next frame
+       completes the old words.
+     - ``cd`` clears fskd_sync asynchronously beside ``rst_n``, and the flow
+       times the clear's release against the first ``clk`` edge.
+     - open: the carrier detect is not built (pending list)
+   * - DR-20
+     - misdirects the step search
+     - The split-mirror schematic alone already gives 2.02 % at fast against
+       0.83 %, so the doubling of the supply-step move arises before
+       extraction, and removing wiring from the extracted netlist cannot
+       find it.
+     - Bisect on the pair of schematics at fast and at the ss/bcs crossing,
+       one leg at a time, compare the instance parameters of halves and
+       whole devices, check the halves' source node, and confirm on the
+       extracted netlist.
+     - the supply-step cause table of the failure notes (``tools/step_cause.tcl``);
+       ``tdstep`` at every corner
+   * - DR-21
+     - figures outside the ratings
+     - Square ripple from vdd to vdd + vstep leaves the 1.08 to 1.32 V range
+       above 120 mV at tt and 240 mV at slow and fast, and the input gates
+       pass 1.32 V near a 0.5 V carrier at fast.
+     - The ripple sweep stays inside the supply range, and the carrier sweep
+       ends at the first bit error or where a device first sees more than
+       1.32 V, measured in the same run.
+     - open: the sweeps are not built (pending list)

@@ -104,8 +104,8 @@ its fix. Figures are from schematic runs at the corner named.
    on vdd, which left 4.45 fF to vss and 1.26 %, 1.82 % and 2.16 %. Most of
    the rest appears when the mirror devices are simulated as the two 20 um
    halves that the common-centroid row draws: with the schematic's devices
-   split the same way, the fast corner gives 2.02 % against 0.83 %. The
-   cause in the model was not found, and the 1 % goal is missed.
+   split the same way, the fast corner gives 2.02 % against 0.83 %. Notes
+   7.8 and 7.9 give the cause and the attempts at a fix.
 
 2.13 Gate filter lengthened the power-up
    After vdd rises, gatef starts near vdd and settles through the 1 us
@@ -284,3 +284,150 @@ its fix. Figures are from schematic runs at the corner named.
    figure. The fit now reads the 5 MHz ramp three times after one step
    4 ns past the release, and the planted switch moves model_td to 6.88 %
    at tt.
+
+7. Layout of the bias and the comparator
+========================================
+
+7.1 PMOS tail current high at fast
+   The bias block alone (``signoff run signoff/fskd_bias.toml``) gave a
+   PMOS unit tail of 4.52 uA at fast against at most 4.4 uA, the same on
+   the schematic. XMN had its drain on vbp, 0.81 V at fast, while XMD's
+   drain sits at vbn, 0.32 V, so XMN copied ibias 14 % high. A cascode
+   XMNC now holds XMN's drain at vbn, biased from a stacked copy of XMD
+   and XMNC fed by one more PMOS unit, and XMP is 5 % narrower than a tail
+   unit because the tails run at a smaller drop than the diode. The tail
+   is now 4.10, 3.77 and 4.20 uA at tt, slow and fast, extracted.
+
+7.2 Metal1 spacing at the resistor head
+   A Metal1 wire ended with its half-width extension next to the head of
+   XRF and broke M1.b. The wire is drawn as a rectangle that stops at the
+   contact.
+
+7.3 Via1 over the generator's own vias
+   A via stack from Metal1 placed on a device's source strip put a second
+   Via1 array over the one the generator draws, which broke V1.a and V1.b.
+   Stacks on device strips start at Metal2.
+
+7.4 Kit transistor too narrow for its own Metal2
+   The kit's NMOS at 0.5 um by 0.13 um with only a top gate contact puts
+   its Metal2 source and drain strips about 0.12 um from the gate
+   contact's Metal2, which breaks M2.b inside the generated cell. XMRN is
+   drawn without source and drain vias, and its drain reaches its line on
+   Metal1 through a via placed away from the gate.
+
+7.5 Notches beside the drain jogs
+   The generator stops its source and drain strips short of the diffusion
+   edge, by 0.135 um on short devices 1 um or wider and 0.03 um elsewhere.
+   The first drain jogs of the comparator left up to 0.11 um of strip
+   beside each drain line and gave 25 M2.b notches. Each jog now starts at
+   the strip's end.
+
+7.6 Wire loads refused by LVS
+   LVS refuses a schematic that holds ``cparasitic`` loads, as it did for
+   the delay element (note 5.2), so the comparator's estimated wire loads
+   had to leave its cell file before its first LVS run.
+
+7.7 Comparator slower once extracted
+   The extracted comparator trips 0.8 to 1.0 ns later than its schematic
+   on the 10 MHz ramp (``comp`` bench: 8.71, 9.77 and 8.59 ns at tt, slow
+   and fast, against 7.82, 8.75 and 7.80 ns). tail, o1 and o2 carry 10.7,
+   5.9 and 6.0 fF of wiring against the 3, 2 and 2 fF that were estimated,
+   and o1 includes a 25 um Metal3 track out to XM5. With the whole timer
+   extracted, Td10 at slow rose to 141.0 ns at nominal, which left about
+   1.7 ns to 145 ns over the 30 samples.
+
+7.8 Mirror halves starve the mirror's drop
+   The kit's PMOS model gives a finger a threshold that rises with its
+   width, through the NPCKW term of its model card: at fast a 20 um
+   finger has |Vth| = 0.271 V and a 40 um finger 0.360 V (0.410 and 0.500
+   V at ss/bcs), while with NPCKW at zero it is flat near 0.515 V. The
+   mirror's drop is the mirror's Vsg plus the XRC drop less the cascode's
+   Vsg, so the drawn halves lowered it from 0.200 V to 0.129 V at fast,
+   below their Vdsat of 0.158 V. The ramp leg's output conductance rose
+   from 0.62 to 4.6 uS, and a supply step moved Td10 by 1.89 % at fast
+   against 0.77 %. as, ad, ps, pd and ng agree per unit width between
+   halves and whole devices within 0.8 %, and each leg's halves share
+   gate, bulk, source and drain in the split schematic and in the
+   extraction. ``tclsh tools/step_cause.tcl -from 25d3a6c -extracted
+   FILE``, outside CI, ran the table below on the schematics of 25d3a6c
+   and on FILE, a copy of that commit's extraction of the delay element,
+   at nominal with the step figure of the ``tdstep`` bench.
+
+   .. list-table:: Td move for a 100 mV step, 10 MHz / 5 MHz range
+      :header-rows: 1
+      :widths: 40 20 20
+
+      * - Variant
+        - fast
+        - ss/bcs
+      * - schematic, whole 40 um devices
+        - 0.77 / 0.70 %
+        - 1.49 / 1.13 %
+      * - schematic, three mirrors in halves
+        - 1.98 / 1.32 %
+        - 2.03 / 1.42 %
+      * - schematic, mirrors and cascodes in halves
+        - 1.89 / 1.27 %
+        - 2.00 / 1.40 %
+      * - schematic, 40 um as two fingers (ng=2)
+        - 1.97 / 1.32 %
+        - 2.02 / 1.42 %
+      * - schematic, bias leg alone in halves
+        - 1.59 / 1.18 %
+        - 2.85 / 2.03 %
+      * - schematic, ramp leg alone in halves
+        - 3.88 / 2.81 %
+        - 4.79 / 3.47 %
+      * - extracted
+        - 2.11 / 1.48 %
+        - 2.20 / 1.62 %
+      * - extracted, halves modelled as half of a 40 um finger
+        - 0.96 / 0.89 %
+        - 1.69 / 1.34 %
+
+   Splitting one leg alone changes the mirror ratio, because its halves get
+   a lower threshold than the whole devices of the other legs (the ramp leg
+   carried 10.5 uA instead of 4 uA, and the diode leg alone in halves gave
+   no valid Td). So the bisection one leg at a time cannot isolate a step
+   term with this kit. The extraction with the halves' threshold set back
+   to that of a 40 um finger confirms the cause.
+
+   Three attempts aimed at the mirror's drop were made on the 1 % goal.
+   A longer XRC of 116 um (58 kOhm) gave 1.15 / 1.00 % at fast and
+   1.80 / 1.42 % at ss/bcs, drawn and extracted. XRC of 130 um gave
+   0.82 / 0.73 % at fast on the schematic but left the ``iref`` pin at
+   0.302 V at slow, on its 0.3 V floor. Halves of 40 um (twice the mirror
+   area and gate capacitance) gave 0.99 / 0.80 % at fast and
+   1.65 / 1.23 % at ss/bcs, drawn and extracted. At ss/bcs the share of
+   the move that is present with no step inside the pulse is 1.12 % for
+   whole devices and halves alike, so it does not come from the mirror,
+   and no mirror change can bring that corner to 1 %. Its source was not
+   found.
+
+7.9 Longer XRC outside the model's step fit
+   The 116 um XRC was taken first, as the smallest change, and the whole
+   circuit's tdstep gave 0.88 / 0.68 %, 1.48 / 1.26 % and 1.09 / 0.84 %
+   at tt, slow and fast. The model bench then stopped at slow: with the
+   mirror out of its triode region, the ramp's change after a step grew
+   faster between the second and third reads than between the first two
+   (ratio 1.103), so it is no longer a charge jump and a decaying excess
+   current, and the fit refuses it above 1.1. XRC of 100 um still gave
+   1.080. The model would need a second, slowly settling current term
+   taken from more reads. XRC is back at 80 um, the schematic keeps the
+   mirror halves, and the step figures are those of the drawn halves
+   (failure note 2.12). The 40 um halves were not tried against the fit.
+
+7.10 Arrays held by the 5 MHz ramp's floor
+   With the range delay in the comparator and all three blocks extracted,
+   Td10 at slow rose to 141.0 ns at nominal with 12.11 um units. Units of
+   11.96 um gave Td10 of 111.66 to 115.81 ns at fast and 135.07 to
+   140.26 ns at slow over 30 samples, and 11.91 um would have centred
+   Td10. At 11.91 um the delay element's own row for the 5 MHz ramp
+   missed at fast (198.7 ns against at least 202 ns), since C2 equals C1
+   and that ramp shrinks with Td10. The units are 12.03 um, the smallest
+   that holds that row at fast (202.65 ns), and Td10 ends 3.7 ns inside
+   145 ns at slow against the aim of 5 ns. Moving margin from Td10's fast
+   end to its slow end leaves the fast end at 8.1 ns, narrower than its
+   8.8 ns before, because the extracted comparator widened the spread of
+   Td10 over the corners and samples by about as much as the slow end
+   gained. Both stay in the pending list.

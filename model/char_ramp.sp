@@ -24,7 +24,7 @@ rrange    rangedrv range_5m  1k
 * ------------------------------------------------------------------
 xbias     vdd 0 ibias vbn vbp                 fskd_bias
 xdelay    vdd 0 iref ibias rst range_5m ramp  fskd_delay
-xcomp     vdd 0 ramp vref vbn vbp trip        fskd_comp
+xcomp     vdd 0 ramp vref vbn vbp range_5m trip fskd_comp
 
 * The reset rises again after the trip, to time the comparator's clearing.
 vrstdrv   rstdrv   0  pulse(0 {vdd} 20n 0.2n 0.2n 380n 1000n)

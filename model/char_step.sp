@@ -25,7 +25,7 @@ rrange    rangedrv range_5m  1k
 * ------------------------------------------------------------------
 xbias     vdd 0 ibias vbn vbp                 fskd_bias
 xdelay    vdd 0 iref ibias rst range_5m ramp  fskd_delay
-xcomp     vdd 0 ramp vref vbn vbp trip        fskd_comp
+xcomp     vdd 0 ramp vref vbn vbp range_5m trip fskd_comp
 
 vrstdrv   rstdrv   0  pulse(0 {vdd} 400n 0.2n 0.2n 1u 2u)
 xrstdrv   rst rstdrv vdd 0  sg13g2_inv_1

@@ -129,6 +129,30 @@ foreach {name pattern} $duty_cases {
 }
 
 # ------------------------------------------------------------------
+# Comparator trip bench on stand-in comparators
+# ------------------------------------------------------------------
+# known: 5 ns on the 10 MHz ramp and 10 ns on the 5 MHz ramp
+# falling: out falls at the crossing, so no trip may be read
+# stuck: out never rises; absent: no stand-in at all
+set comp_cases {
+    known   {trip_ns=(4\.9\d*|5(\.0\d*)?), trip5_ns=(9\.9\d*|10(\.0\d*)?)$}
+    falling {found nothing}
+    stuck   {found nothing}
+    absent  {there is no file}
+}
+foreach {name pattern} $comp_cases {
+    catch {exec signoff sim tests/cases/comp/comp.toml comp --corner tt --samples 0 \
+        -D case=$name --out build/tests/comp_$name 2>@1} output
+    if {[regexp -line $pattern $output]} {
+        incr passed
+        puts "PASS comp_$name"
+    } else {
+        incr failed
+        puts "FAIL comp_$name: [string trim $output]"
+    }
+}
+
+# ------------------------------------------------------------------
 # Model records on known parameter sets
 # ------------------------------------------------------------------
 # clk falls 130 ns after ckin rises, so a 0-bit's second fall is 20 ns

@@ -79,14 +79,14 @@ Two commands cover the normal work. Both run from the repository's root.
 | command     | what it does |
 |-------------|--------------|
 | `make demo` | simulates the whole circuit at tt on the demod pattern, prints its bit errors and plots carrier, `ckin`, `clk` and `data` into doc/demod_tt.png |
-| `make test` | what CI runs: the layout of fskd_delay, the rule measure on it, the project's own tests, `signoff run` on signoff/fskd_delay.toml and signoff/fskd.toml, then the pending list |
+| `make test` | what CI runs: the layout of fskd_delay, fskd_comp and fskd_bias, the rule measure on them, the project's own tests, `signoff run` on each drawn block's configuration and on signoff/fskd.toml, then the pending list |
 
 The runs outside CI are make targets as well.
 
 | command                  | what it does |
 |--------------------------|--------------|
-| `make layout`            | draws fskd_delay with Magic into build/gds/ and plots doc/fskd_delay_layout.png |
-| `make rules`             | measures LU.b and the wide-metal spacing on the drawn block (tools/rules.py) |
+| `make layout`            | draws fskd_delay, fskd_comp and fskd_bias with Magic into build/gds/ and plots doc/CELL_layout.png |
+| `make rules`             | measures LU.b and the wide-metal spacing on every drawn block (tools/rules.py) |
 | `make crossings`         | the shortest benches and demod at the crossings of the ranges, logs in build/crossings/ |
 | `make mismatch`          | ber5m and ber2m5 with 10 fixed-seed samples at slow and fast, logs in build/mismatch/ |
 | `make powerup CORNER=C`  | the power-up bench at one corner |
@@ -110,7 +110,7 @@ signoff/pending, and any miss that is not listed there ends it with SIGNOFF FAIL
 
 CI (.ci/run) installs the packages it uses, runs `make test`, and ends with the count of the project's own tests.
 The own tests check the bit counter (tools/bitcount.tcl, bit errors and sampling margin) against synthetic records
-with known answers, the duty bench against stand-in limiters with a known duty cycle, and the rule measure
+with known answers, the duty bench against stand-in limiters with a known duty cycle, the comparator's trip bench against stand-in comparators with known delays, and the rule measure
 (tools/rules.py) against small layouts drawn at test time. The sign-off plants four faults: a flip-flop clocked on
 the wrong edge (caught by demod), a C2 unit wired to vss in the layout (caught by LVS), a reset switch drawn with
 a 16 um channel (caught by the model row) and a frame that ends one word late (caught by the logic testbench). CI's wall time is
@@ -139,14 +139,14 @@ The repository is laid out as follows.
 | folder     | contents |
 |------------|----------|
 | cells/     | one hand-written subcircuit a file, and fskd_top, which benches include |
-| layout/    | the Magic script that draws fskd_delay, its resistor-layer step and its plot |
+| layout/    | the Magic scripts that draw fskd_delay, fskd_comp and fskd_bias, their shared drawing procedures, the resistor-layer step and the plot |
 | benches/   | ngspice testbenches, the whole-circuit fixture and the timer fixture that they share |
-| tools/     | stimulus generator, bit counter, rule measure, model bench, long model records, logic and flow scripts, noise summary and plots |
+| tools/     | stimulus generator, bit counter, rule measure, model bench, long model records, logic and flow scripts, noise summary, plots and the supply-step variant runs (step_cause.tcl) |
 | model/     | the real-number model, its block-run decks and its testbenches |
 | rtl/       | the word logic |
 | flow/      | the ORFS configuration and constraints of the word logic |
 | noise/     | the configuration of the .noise estimates, run outside CI |
 | tests/     | the own tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/   | both configurations, the locked limits and the pending list |
+| signoff/   | the configurations of the whole circuit and of each drawn block, the locked limits and the pending list |
 | crossings/ | the configuration of the passive crossings, run outside CI |
 | doc/       | datasheet, design review table and failure notes |
