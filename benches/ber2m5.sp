@@ -13,7 +13,7 @@ iref    iref   0  dc 4u
 vrange  range_5m 0  {vdd}
 
 .save v(clk) v(data) v(xdut.ckin)
-.tran 0.5n 28100n 0 0.2n
+.tran 0.5n 28100n 0 0.1n
 
 .control
 run

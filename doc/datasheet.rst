@@ -613,20 +613,19 @@ with the tail's drain held where it sits at tt in the whole circuit
 7. Crossings of the ranges
 ==========================
 
-Each block's shortest bench and demod were run once at the crossings of the
-specification's ranges with ``make crossings`` (``signoff sim`` with
-``--at``, and crossings/fskd_crossings.toml for the passives against the
-transistors). The crossings are slow at 85 C, fast at 1.08 V (with a
-+100 mV step and ripple, so that the supply stays in its range), fast at
-0 C, ss devices with bcs resistors and MIM at 1.08 V and 0 C, and ff devices
-with wcs resistors and MIM at 1.32 V and 85 C. Td and the duty cycles come
-from 30 fixed-seed samples, the rest from nominal runs. The rows that pass
-through the comparator (td, tdstep, monoflop, demod) were run at 343834b
-and, for td and the fast 1.08 V runs, at 726343e. The limiter's rows (duty,
-skew, edge move) come from b97f644, whose limiter and Schmitt trigger are
-those of this release. Every row held at every crossing.
+The benches that pass through the timer were run once at the crossings of
+the specification's ranges with ``make crossings CROSS_RUNS="td tdstep
+monoflop demod"`` on this release (``signoff sim`` with ``--at``, and
+crossings/fskd_crossings.toml for the passives against the transistors).
+The crossings are slow at 85 C, fast at 1.08 V (with a +100 mV step and
+ripple, so that the supply stays in its range), fast at 0 C, ss devices
+with bcs resistors and MIM at 1.08 V and 0 C, and ff devices with wcs
+resistors and MIM at 1.32 V and 85 C. Td comes from 30 fixed-seed samples,
+the rest from nominal runs. The limiter's rows (duty, skew, edge move) were
+not run again. They come from b97f644, whose limiter, Schmitt trigger and
+vbn are those of this release. Every row held at every crossing.
 
-.. list-table:: Figures at the crossings (delay element extracted, other blocks schematic)
+.. list-table:: Figures at the crossings (delay element, comparator and bias extracted)
    :header-rows: 1
    :widths: 26 14 14 14 14 14 14
 
@@ -639,32 +638,68 @@ those of this release. Every row held at every crossing.
      - ff, wcs
    * - Td, 10 MHz range
      - 105 to 145 ns
-     - 139.0 to 142.6
-     - 114.1 to 117.2
-     - 113.2 to 116.4
-     - 115.3 to 118.6
-     - 136.7 to 140.3
+     - 137.8 to 142.0
+     - 113.4 to 117.0
+     - 112.5 to 116.2
+     - 114.6 to 118.4
+     - 135.5 to 139.7
    * - Td, 5 MHz range
      - 210 to 290 ns
-     - 260.4 to 267.2
-     - 213.0 to 218.8
-     - 212.2 to 218.3
-     - 214.9 to 220.9
-     - 257.6 to 264.5
+     - 272.8 to 281.2
+     - 220.9 to 228.0
+     - 221.3 to 228.5
+     - 226.8 to 234.1
+     - 267.1 to 275.3
    * - Td move for a step, 10 MHz
      - 3 %
      - 1.74 %
-     - 1.96 %
-     - 1.68 %
+     - 1.88 %
+     - 1.62 %
      - 2.20 %
-     - 1.18 %
+     - 1.13 %
    * - Td move for a step, 5 MHz
      - 3 %
-     - 1.29 %
-     - 1.42 %
-     - 1.24 %
-     - 1.62 %
-     - 0.89 %
+     - 1.32 %
+     - 1.22 %
+     - 1.06 %
+     - 1.75 %
+     - 0.75 %
+   * - Monoflop pulses, lowest clk peak
+     - 3, 95 %
+     - 5, 100 %
+     - 5, 100 %
+     - 5, 100 %
+     - 5, 100 %
+     - 5, 100 %
+   * - demod bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - demod sampling margin
+     - at least 5 ns
+     - 9.2 ns
+     - 14.9 ns
+     - 14.0 ns
+     - 16.2 ns
+     - 12.0 ns
+
+The narrowest end is Td10 at slow and 85 C, 3.0 ns inside 145 ns (2.4 ns
+before). Td5's lowest end is now 10.9 ns above 210 ns, at fast and 1.08 V.
+
+.. list-table:: Limiter figures at the crossings (b97f644, schematic)
+   :header-rows: 1
+   :widths: 26 14 14 14 14 14 14
+
+   * - Figure
+     - Bound
+     - slow, 85 C
+     - fast, 1.08 V
+     - fast, 0 C
+     - ss, bcs
+     - ff, wcs
    * - ckin duty at 10 MHz, lowest
      - at least 48 %
      - 48.80 %
@@ -693,35 +728,6 @@ those of this release. Every row held at every crossing.
      - 0.35 ns
      - 0.36 ns
      - 0.24 ns
-   * - Monoflop pulses, lowest clk peak
-     - 3, 95 %
-     - 5, 100 %
-     - 5, 100 %
-     - 5, 100 %
-     - 5, 100 %
-     - 5, 100 %
-   * - demod bit errors
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - demod sampling margin
-     - at least 5 ns
-     - 8.5 ns
-     - 15.2 ns
-     - 14.0 ns
-     - 16.5 ns
-     - 11.0 ns
-
-The narrowest ends are Td10 at slow and 85 C (2.4 ns inside 145 ns) and
-Td5 at fast and 0 C (2.2 ns above 210 ns). The first td run at fast and
-0 C lost one sample to a time step too small (failure note 4.5), and the
-first runs at fast and 1.08 V of td, demod and monoflop were refused for a
-step that they do not use (failure note 4.6). Both were repeated after the
-fix. An earlier run at fast and 1.08 V kept the fast corner's -100 mV step
-and so stepped the supply to 0.98 V, below its range (failure note 4.4).
 
 8. Mismatch of the whole circuit
 ================================

@@ -431,3 +431,13 @@ its fix. Figures are from schematic runs at the corner named.
    8.8 ns before, because the extracted comparator widened the spread of
    Td10 over the corners and samples by about as much as the slow end
    gained. Both stay in the pending list.
+
+7.11 Time step too small in ber2m5 samples
+   A largest time step of 0.2 ns instead of 0.1 ns on the whole-circuit
+   benches cut their run time by 35 to 45 % and left bit errors, least
+   margins (within 0.09 ns) and power unchanged on nominal runs of ber2m5,
+   ber5m, demod and power at fast and of ber2m5 at slow. In ``make
+   mismatch`` 4 of 10 ber2m5 samples at slow and 2 of 10 at fast then
+   stopped with a time step too small near 7 us (node vrange), while all
+   20 ber5m samples ran. The second slow sample ran through at 0.1 ns.
+   ber2m5 is back at 0.1 ns, and ber5m, demod and power keep 0.2 ns.
