@@ -19,6 +19,13 @@ XMNC  vbp   vcn   xn    vss  sg13_lv_nmos w=2u   l=1u     $ cascode, shorter tha
 XMP2  vcn   vbp   vdd   vdd  sg13_lv_pmos w=4u   l=2u     $ one tail unit feeds the cascode bias
 XD2   vcn   vcn   xd    vss  sg13_lv_nmos w=2u   l=1u     $ copy of XMNC
 XD1   xd    xd    vss   vss  sg13_lv_nmos w=2u   l=2u     $ copy of XMD
+
+* start-up
+* XMNC takes its gate from a leg that XMP feeds, so with no current anywhere the
+* leg would wait for leakage. XSU conducts while xn is low, and once XMNC holds
+* xn at vbn its gate-source voltage is near zero. It sits in parallel with XMNC,
+* so the current into vbp is XMN's current either way.
+XSU   vbp   vbn   xn    vss  sg13_lv_nmos w=2u   l=1u     $ same cell as XMNC
 XMP   vbp   vbp   vdd   vdd  sg13_lv_pmos w=3.8u l=2u     $ 5 % narrower than a tail unit: the tails sit at 0.13 to 0.48 V drop, the diode at 0.4 to 0.6 V
 XCP   vbp   vdd   cap_cmim w=12u  l=12u
 

@@ -169,11 +169,13 @@ is still settling then.
 The table gives every row of the specification at each corner. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and MIM at wcs) and
 fast (ff, 1.32 V, 85 C, resistors and MIM at bcs). The figures come from
-``make test`` (``signoff run signoff/fskd.toml``) at 726343e. Td comes from 30 fixed-seed mismatch
-samples at each corner, and its range over the samples is given. The last
-column gives what was simulated: "extracted" means the delay element from
-its extraction with every other block from its schematic and estimated
-wire loads, and "model" means the real-number model of section 10.
+``make test`` (``signoff run signoff/fskd.toml``) in the clean-clone CI run
+at dc8ca7d. Td comes from 30 fixed-seed mismatch samples at each corner, and
+its range over the samples is given. The last column gives what was
+simulated: "extracted" means the delay element, the comparator and the bias
+from their extractions with every other block from its schematic and
+estimated wire loads, and "model" means the real-number model of section
+10.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -187,27 +189,27 @@ wire loads, and "model" means the real-number model of section 10.
      - Kind
    * - Td, 10 MHz range
      - 105 to 145 ns
-     - 125.4 to 128.8 ns
-     - 138.1 to 141.9 ns
-     - 113.8 to 116.8 ns
+     - 124.4 to 128.4 ns
+     - 136.8 to 141.3 ns
+     - 113.1 to 116.7 ns
      - extracted
    * - Td, 5 MHz range
      - 210 to 290 ns
-     - 235.5 to 242.1 ns
-     - 259.5 to 266.8 ns
-     - 212.5 to 218.3 ns
+     - 245.9 to 253.7 ns
+     - 273.1 to 281.9 ns
+     - 221.2 to 228.2 ns
      - extracted
    * - Td move for a 100 mV step, 10 MHz
      - 3 % (1 % goal)
-     - 1.22 %
+     - 1.16 %
      - 1.59 %
-     - 2.11 %
+     - 2.05 %
      - extracted
    * - Td move for a 100 mV step, 5 MHz
      - 3 % (1 % goal)
-     - 0.95 %
-     - 1.19 %
-     - 1.48 %
+     - 0.82 %
+     - 1.31 %
+     - 1.29 %
      - extracted
    * - Bit errors, demod (20 bits, clean supply)
      - 0
@@ -241,15 +243,15 @@ wire loads, and "model" means the real-number model of section 10.
      - model
    * - Power, 10 MHz range at 5 Mbps
      - 150 uW at tt
-     - 84.2 uW
+     - 88.8 uW
      -
      -
      - extracted
    * - Model Td against transistors
      - 4 %
-     - 0.070 %
-     - 0.073 %
-     - 0.067 %
+     - 0.061 %
+     - 0.074 %
+     - 0.066 %
      - model and extracted
 
 The long model records come from ``make model-ber`` (section 10.2). The
@@ -277,17 +279,17 @@ table below gives the margin of each row at its worst end.
    * - Td move for a step
      -
      -
-     - STEPMARGIN
+     - 0.95 % below 3 % (10 MHz, fast)
      - 0.89 % below 3 % (10 MHz, fast)
    * - Power
      -
      -
-     - POWERMARGIN
+     - 61.2 uW below 150 uW
      - 65.8 uW below 150 uW
    * - Model Td against transistors
      -
      -
-     - MODELMARGIN
+     - 3.93 % below 4 % (slow)
      - 3.93 % below 4 % (slow)
 
 The range delay in the comparator lifts Td5 by about 15 ns at every corner,
@@ -298,8 +300,10 @@ shrinking further, and the MIM's 10 % alone spans 23 ns of Td10's 40 ns
 window (failure note 7.10, pending list).
 
 The 1 % goal for the supply step is missed at every corner on the 10 MHz
-range and at slow and fast on the 5 MHz range (failure note 2.12). The
-plot gives Td of every sample at each corner with the limits.
+range and at slow and fast on the 5 MHz range. Its cause is the kit's
+threshold of the narrower mirror halves, and the attempts at a fix are in
+failure notes 2.12, 7.8 and 7.9. The plot gives Td of every sample at each
+corner with the limits.
 
 .. image:: td_corners.png
    :width: 600
@@ -325,17 +329,21 @@ at 5 ns or more.
      - slow
      - fast
    * - demod, misaligned start, clean supply
-     - 22.5 ns
-     - 9.5 ns
-     - 15.0 ns
+     - 23.0 ns
+     - 10.0 ns
+     - 14.5 ns
    * - ber5m, 5 Mbps with ripple
-     - 21.0 ns
-     - 8.0 ns
-     - 13.4 ns
+     - 21.5 ns
+     - 8.9 ns
+     - 13.3 ns
    * - ber2m5, 2.5 Mbps with ripple
-     - 37.5 ns
-     - 35.8 ns
-     - 14.0 ns
+     - 48.6 ns
+     - 21.4 ns
+     - 23.0 ns
+
+ber2m5's margin at slow fell from 35.8 ns to 21.4 ns, because the range
+delay lengthens Td5 by about 15 ns and the sampling edge moves towards the
+next ``ckin`` edge. It stays well above the 5 ns of its own row.
 
 In demod the carrier enters on a negative half-wave 50 ns before a mid-bit
 edge of six idle 0-bits, so the monoflop fires on mid-bit edges until the
@@ -1099,8 +1107,9 @@ electrical violations (``signoff sim signoff/fskd.toml flow``).
 
 ngspice has no periodic noise analysis, so these figures are estimates
 from .noise at a DC operating point, integrated from 1 kHz to 10 GHz
-(``make noise`` at 343834b, benches noise_limiter, noise_comp and
-noise_mirror, delay element extracted, other blocks schematic). The limiter's noise is
+(``make noise`` on this release, benches noise_limiter, noise_comp and
+noise_mirror, delay element, comparator and bias extracted, other blocks
+schematic). The limiter's noise is
 referred to rf_in through its gain at the carrier and divided by the
 carrier's slope at the crossing (2πfA, A = 100 mV). The comparator's noise
 is referred to its input at the trip point and divided by the ramp's
@@ -1128,25 +1137,25 @@ time. The figures are listed below.
      - 23.2
      - 29.2
    * - comparator input noise, uV rms
-     - 103
-     - 99
-     - 111
+     - 91
+     - 88
+     - 98
    * - Td jitter from the comparator, 10 / 5 MHz range, ps rms
-     - 31 / 59
-     - 33 / 63
-     - 30 / 58
+     - 26 / 51
+     - 28 / 55
+     - 26 / 50
    * - Td jitter from the mirror, 10 / 5 MHz range, ps rms
-     - 91 / 148
-     - 97 / 161
-     - 83 / 133
+     - 90 / 147
+     - 96 / 160
+     - 82 / 131
    * - share of the rhigh bias resistors in the limiter's noise, %
      - 25
      - 25
      - 23
    * - share of the gate filter resistor XRF in the mirror's noise, %
-     - 39
+     - 38
      - 43
-     - 31
+     - 30
 
 The poly resistors make noise in the kit's models. ngspice 45 prints wrong
 per-device totals for these devices in its noise summary, so the benches
@@ -1156,5 +1165,7 @@ add each resistor's own noise sources. Every jitter figure is below
 No block has feedback around an amplifier or a self-biased reference.
 Every bias comes from the ``iref`` pin through mirrors, so there is no
 second operating point to start from and no loop to compensate. The
-power-up bench gives the first good bit after 3.8, 6.2 and 2.8 us at tt,
-slow and fast (section 3.3).
+power-up bench gave the first good bit after 3.8, 6.2 and 2.8 us at tt,
+slow and fast at 343834b (section 3.3). It was not run on this release,
+whose bias block gained a cascode leg and whose comparator gained the range
+delay.

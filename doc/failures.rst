@@ -441,3 +441,12 @@ its fix. Figures are from schematic runs at the corner named.
    stopped with a time step too small near 7 us (node vrange), while all
    20 ber5m samples ran. The second slow sample ran through at 0.1 ns.
    ber2m5 is back at 0.1 ns, and ber5m, demod and power keep 0.2 ns.
+
+7.12 Noise sums tied to Magic's instance names
+   The noise benches add each poly resistor's own noise sources by the
+   instance names that Magic gives in the extraction. Drawing the bias and
+   redrawing the delay element renamed them (XRC from x8 to x11, XRF from
+   x0 to x29, the bias's XRF from xrf to x0), and ``make noise`` stopped
+   with an unknown vector at slow and fast. The benches now use the new
+   names, and a renamed resistor still stops the run rather than dropping
+   its noise.

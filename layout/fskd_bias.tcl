@@ -34,7 +34,7 @@ load fskd_bias
 # Floorplan
 # ------------------------------------------------------------------
 # One NMOS row on y = 0, every device with its drain on the left: the 2 um
-# units D XD1 XMD XMN D, then the cascodes D XD2 XMNC D. XRF stands left of
+# units D XD1 XMD XMN D, then the cascodes D XD2 XMNC XSU. XRF stands left of
 # the row, XMP and XMP2 right of it, XCN above the units and XCP above the
 # PMOS pair.
 set pitch     4.0
@@ -69,7 +69,7 @@ for {set i 0} {$i < 5} {incr i} {
     set x($i) [expr {$i * $pitch}]
     place $cell_nmos $x($i) 0 [lindex $row_names $i]
 }
-set cascode_names {XCDUML XD2 XMNC XCDUMR}
+set cascode_names {XCDUML XD2 XMNC XSU}
 for {set i 0} {$i < 4} {incr i} {
     set xc($i) [expr {$x(4) + $pitch + $i * $pitch_c}]
     place $cell_cascode $xc($i) 0 [lindex $cascode_names $i]
@@ -98,7 +98,6 @@ proc dummy {x_centre strip} {
 dummy $x(0) $sd
 dummy $x(4) $sd
 dummy $xc(0) $sd_c
-dummy $xc(3) $sd_c
 foreach i {1 2 3} { to_tie [expr {$x($i) + $sd}] }
 
 # Diode connections of XD1 and XD2
@@ -121,10 +120,10 @@ stack $xd_left  $low_y 2 4
 stack $xd_right $low_y 2 4
 hwire m4 $low_y $xd_left $xd_right
 
-# xn on Metal3 from XMN's drain to XMNC's source
+# xn on Metal3 from XMN's drain to the sources of XMNC and XSU
 set xn_left  [expr {$x(3) - $sd}]
-set xn_right [expr {$xc(2) + $sd_c}]
-foreach xs [list $xn_left $xn_right] {
+set xn_right [expr {$xc(3) + $sd_c}]
+foreach xs [list $xn_left [expr {$xc(2) + $sd_c}] $xn_right] {
     square via2 $xs $high_y 0.3
     square m3 $xs $high_y 0.5
 }
@@ -179,6 +178,17 @@ foreach xs [list $xmnc_drain $xmp_drain] {
     square m3 $xs $low_y 0.5
 }
 hwire m3 $low_y $xmnc_drain $xmp_drain
+set xsu_drain [expr {$xc(3) - $sd_c}]
+square via2 $xsu_drain $low_y 0.3
+square m3 $xsu_drain $low_y 0.5
+
+# vbn on Metal5 from the strap's end to XSU's gate
+set su_y 3.2
+stack $x(3) $vbn_y 2 5
+hwire m5 $su_y $x(3) $xc(3)
+vwire m5 $x(3) $vbn_y $su_y
+stack $xc(3) $su_y 2 5
+vwire m2 $xc(3) $gate_pad $su_y 0.4
 stack $vbp_x $low_y 3 4
 vwire m4 $vbp_x $low_y $stack_y
 
