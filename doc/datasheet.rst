@@ -138,7 +138,7 @@ it is within about 1 mV of its final value. The power-up bench ramps vdd
 from 0 in 100 ns with the carrier already on and a 64-bit PRBS-7 pattern at
 5 Mbps.
 
-.. list-table:: First good bit after the supply rises (``signoff sim signoff/fskd.toml powerup --corner C`` at 343834b, delay element extracted)
+.. list-table:: First good bit after the supply rises (``signoff sim signoff/fskd.toml powerup --corner C`` on this release, three blocks extracted)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -147,17 +147,17 @@ from 0 in 100 ns with the carrier already on and a 64-bit PRBS-7 pattern at
      - slow
      - fast
    * - First bit after which every bit is right
-     - 19
+     - 20
      - 31
      - 14
    * - Its start after vdd starts to rise
-     - 3.8 us
+     - 4.0 us
      - 6.2 us
      - 2.8 us
    * - Least sampling margin from that bit on
-     - 8.0 ns
-     - 2.0 ns
-     - 15.0 ns
+     - 8.7 ns
+     - 2.5 ns
+     - 14.5 ns
 
 A link must therefore wait about 7 us after the supply rises before its
 first frame. The margin is small just after the first good bit, because Td
@@ -585,9 +585,15 @@ delay on the 5 MHz slope through the range delay is given without a row.
 6.3 Bias
 --------
 
+vbn is the voltage of the NMOS diode XMD that carries ``ibias``. XMN copies
+that current into the PMOS diode XMP, which gives vbp. The cascode XMNC
+holds XMN's drain at vbn, so that XMN copies ``ibias`` at every corner, and
+takes its gate from a stacked copy of XMD and XMNC fed by the PMOS unit
+XMP2. XSU starts that loop (section 11).
+
 The NMOS units (two dummies, XD1, XMD and XMN) stand in one row with their
-drains on the same side, followed by the 1 um cascodes XD2 and XMNC between
-their own dummies, all on one substrate tie. XMP and XMP2 stand side by
+drains on the same side, followed by a dummy and the 1 um devices XD2,
+XMNC and XSU, all on one substrate tie. XMP and XMP2 stand side by
 side in the same orientation, each in its own guarded well, with XCN over
 the NMOS units and XCP over the PMOS pair. XRF stands at the row's end.
 
@@ -741,9 +747,9 @@ before). Td5's lowest end is now 10.9 ns above 210 ns, at fast and 1.08 V.
 ================================
 
 ber5m and ber2m5 were run with 10 fixed-seed mismatch samples at slow and
-fast with ``make mismatch`` at 343834b (delay element extracted, other
-blocks schematic). The table gives the bit errors and the range of the
-sampling margin over the samples.
+fast with ``make mismatch`` on this release (delay element, comparator and
+bias extracted, other blocks schematic). The table gives the bit errors and
+the range of the sampling margin over the samples that ran.
 
 .. list-table:: Whole circuit with mismatch, 10 samples a corner
    :header-rows: 1
@@ -756,21 +762,23 @@ sampling margin over the samples.
      - margin, fast
    * - ber5m, 64 bits at 5 Mbps with ripple
      - 0
-     - 5.45 to 9.70 ns
+     - 6.10 to 11.02 ns
      - 0
-     - 12.00 to 15.15 ns
-   * - ber2m5, 64 bits at 2.5 Mbps with ripple
-     - 0
-     - 30.94 to 38.96 ns
-     - 0
-     - 11.43 to 17.52 ns
+     - 11.01 to 14.57 ns
+   * - ber2m5, 64 bits at 2.5 Mbps with ripple, 0.2 ns step
+     - 0 in 6 samples
+     - 15.49 to 24.69 ns
+     - 0 in 8 samples
+     - 19.97 to 26.41 ns
 
-Every sample received every bit, and every least margin is above the 5 ns
-of the own margin rows. The narrowest is a 0-bit of ber5m at slow, where
-Td10 is longest and leaves the least room before the falling ``ckin`` edge
-of the second f0 cycle. With the first comparator mirror (2u/4u) that
-sample had 4.43 ns, and failure note 2.14 gives the three attempts that
-led to the 4u/1.6u mirror.
+Every sample that ran received every bit, and every least margin is above
+the 5 ns of the own margin rows. The narrowest is a 0-bit of ber5m at slow,
+where Td10 is longest (5.45 ns in the release before). The ber2m5 samples
+were run with the 0.2 ns largest time step first tried for CI, and 4 of 10
+at slow and 2 of 10 at fast stopped with a time step too small (failure
+note 7.11), so ber2m5 went back to 0.1 ns. One of the stopped samples ran
+through at 0.1 ns. The ber2m5 samples were not run again at 0.1 ns on this
+release for lack of time, so its mismatch record covers 14 of 20 samples.
 
 9. Open items of this release
 =============================
@@ -831,9 +839,10 @@ slow terms, the change of the limiter delays (K_RISE, K_FALL), of the ramp
 current (K_IRAMP) and of the fixed delays (K_FIX) per volt, come from the
 model bench run a second time at vdd + vstep (``make model-ber``).
 
-The parameters at tt are listed below, from ``signoff sim signoff/fskd.toml
-model --corner tt`` at 343834b (delay element extracted, other blocks
-schematic).
+The parameters at tt are listed below, from ``make model-params`` on this
+release (delay element, comparator and bias extracted, other blocks
+schematic). The comparator's delay on the 5 MHz range holds its range
+delay, so no stage of Td lies outside the block runs.
 
 .. list-table::
    :header-rows: 1
@@ -843,13 +852,13 @@ schematic).
      - Value
      - Meaning
    * - C10, C5
-     - 1.188, 2.296 pF
+     - 1.174, 2.267 pF
      - ramp capacitance of each range, from the slope
    * - T_START10, T_START5
-     - 0.51, 0.05 ns
+     - 0.52, 0.04 ns
      - clk rising to the ramp's straight-line start
    * - T_COMP10, T_COMP5
-     - 7.37, 8.80 ns
+     - 8.31, 22.88 ns
      - ramp at VREF to trip rising
    * - T_SET, T_LATCH, T_CQ
      - 0.49, 0.38, 0.35 ns
@@ -858,13 +867,13 @@ schematic).
      - 8.35, 8.48 ns, 0.66 mV
      - limiter and Schmitt trigger
    * - K_IDYN, TAU_GATE, Q_JUMP
-     - 0.086 /V, 409 ns, 19.9 fC/V
+     - 0.085 /V, 418 ns, 18.8 fC/V
      - response of the ramp to a supply step
 
-The model's Td at tt is 127.05 ns on the 10 MHz range and 238.80 ns on the
-5 MHz range, against 127.14 ns and 238.91 ns on transistors, an error of
-0.070 % against the 4 % limit. ``make test`` at 726343e gave the errors
-listed below.
+The model's Td at tt is 126.57 ns on the 10 MHz range and 249.99 ns on the
+5 MHz range, against 126.65 ns and 250.14 ns on transistors, an error of
+0.061 % against the 4 % limit. ``make test`` in the CI run at dc8ca7d gave
+the errors listed below.
 
 .. list-table::
    :header-rows: 1
@@ -877,27 +886,28 @@ listed below.
      - Td5 transistors, ns
      - error, %
    * - tt
-     - 127.05
-     - 127.14
-     - 238.80
-     - 238.91
-     - 0.070
+     - 126.57
+     - 126.65
+     - 249.99
+     - 250.14
+     - 0.061
    * - slow
-     - 139.93
-     - 140.03
-     - 263.08
-     - 263.23
-     - 0.073
+     - 139.31
+     - 139.37
+     - 277.75
+     - 277.96
+     - 0.074
    * - fast
-     - 115.26
-     - 115.33
-     - 215.46
-     - 215.54
-     - 0.067
+     - 114.97
+     - 115.05
+     - 224.81
+     - 224.87
+     - 0.066
 
 The planted fault of a reset switch drawn with a 16 um channel (its block
 runs start from empty capacitors) moved the error to 6.88 % at tt in a run
-made here on the sources of 343834b.
+made here on the sources of 343834b, and the CI run at dc8ca7d caught it
+again through model_td.
 
 10.2 Long record
 ----------------
@@ -911,10 +921,11 @@ the limiter's input noise (the larger of its 5 and 10 MHz figures) divided
 by the carrier's slope at the crossing, and each Td by the comparator's and
 the mirror's jitter added in rms. The model's parameters come from the
 model bench at the corner's supply and at vdd + vstep, both run by the
-target. The run below was made at 343834b (model, with its block runs on
-the extracted delay element and the other blocks' schematics). Later
-commits changed only the td deck's largest time step, which enters here
-through the check at vdd + vstep.
+target. The run below was made on this release with the 80 um XRC (model,
+with its block runs on the extracted delay element, comparator and bias and
+the other blocks' schematics). Its jitter terms come from a ``make noise``
+run made earlier the same day with the 116 um XRC of failure note 7.9,
+whose comparator and mirror jitter lie within 3 % of those of section 11.
 
 .. list-table:: Supply and noise terms of the model
    :header-rows: 1
@@ -929,40 +940,39 @@ through the check at vdd + vstep.
      - -2.47, -3.53
      - -0.68, -1.26
    * - K_IRAMP, 1/V
-     - 0.0046
-     - 0.0076
-     - 0.0068
+     - 0.0057
+     - 0.0085
+     - 0.0078
    * - K_FIX, ns/V
-     - -1.30
-     - -11.15
-     - -0.31
+     - 0.25
+     - -13.74
+     - 1.43
    * - K_IDYN, 1/V
      - 0.086
-     - 0.058
-     - 0.152
+     - 0.057
+     - 0.153
    * - TAU_GATE, ns
-     - 409
-     - 2940
+     - 418
+     - 6848
      - 194
    * - Q_JUMP, fC/V
-     - 19.9
-     - 18.0
-     - 41.9
+     - 18.8
+     - 17.1
+     - 40.8
    * - limiter input noise, uV rms
      - 156.5
      - 146.0
      - 183.4
    * - Td jitter, 10 / 5 MHz range, ps rms
-     - 95.9 / 159.8
-     - 102.5 / 173.2
-     - 88.4 / 144.6
+     - 95.9 / 159.6
+     - 101.5 / 170.9
+     - 90.9 / 148.7
 
-TAU_GATE is poorly set by reads that end 200 ns after the step. The slow
-corner's 2.9 us is likely too long, because the earlier fit with a step
-300 ns before the release (failure note 6.6) gave 471 ns there. A longer
-TAU_GATE keeps the excess current of a ripple edge for more bits.
+TAU_GATE is poorly set by reads that end 200 ns after the step. At slow
+the three reads lie almost on a straight line, so the fit gives 6.8 us. A
+longer TAU_GATE keeps the excess current of a ripple edge for more bits.
 The supply terms were checked against the transistors in the same run.
-At vdd + vstep the model's Td is within 0.17 %, 0.21 % and 0.10 % of the td
+At vdd + vstep the model's Td is within 0.22 %, 0.35 % and 0.13 % of the td
 deck at tt, slow and fast. On the tdstep bench's steps the model gives the
 moves below, against the ``tdstep`` rows of section 4 (extracted).
 
@@ -975,17 +985,17 @@ moves below, against the ``tdstep`` rows of section 4 (extracted).
      - slow
      - fast
    * - 10 MHz, model / extracted
-     - 1.17 / 1.22 %
-     - 1.65 / 1.59 %
-     - 2.15 / 2.11 %
+     - 1.03 / 1.16 %
+     - 1.83 / 1.59 %
+     - 1.98 / 2.05 %
    * - 5 MHz, model / extracted
-     - 0.98 / 0.95 %
-     - 1.25 / 1.19 %
-     - 1.43 / 1.48 %
+     - 0.87 / 0.82 %
+     - 1.26 / 1.31 %
+     - 1.29 / 1.29 %
 
 The model was also run on the benches' own 64-bit PRBS-7 records with the
-ripple and without noise. Its sampling margin is from 0.4 ns below to
-1.1 ns above that of the transistors (section 4), with no bit error.
+ripple and without noise. Its sampling margin is from 0.7 ns below to
+0.8 ns above that of the transistors (section 4), with no bit error.
 
 .. list-table:: Long records of the model, 10220 bits each
    :header-rows: 1
@@ -999,40 +1009,40 @@ ripple and without noise. Its sampling margin is from 0.4 ns below to
      - 64-bit margin, extracted
    * - tt, 5 Mbps
      - 0
-     - 21.06 ns
+     - 21.57 ns
      - 25.11 ns
-     - 21.29 ns
-     - 21.02 ns
+     - 21.80 ns
+     - 21.52 ns
    * - slow, 5 Mbps
      - 0
-     - 8.27 ns
+     - 8.92 ns
      - 25.14 ns
-     - 8.45 ns
-     - 8.01 ns
+     - 9.16 ns
+     - 8.94 ns
    * - fast, 5 Mbps
      - 0
-     - 13.61 ns
-     - 15.88 ns
-     - 13.80 ns
-     - 13.44 ns
+     - 13.35 ns
+     - 15.51 ns
+     - 13.55 ns
+     - 13.26 ns
    * - tt, 2.5 Mbps
      - 0
-     - 38.04 ns
-     - 39.54 ns
-     - 38.57 ns
-     - 37.50 ns
+     - 48.03 ns
+     - 50.20 ns
+     - 48.53 ns
+     - 48.62 ns
    * - slow, 2.5 Mbps
      - 0
-     - 34.84 ns
-     - 50.24 ns
-     - 35.34 ns
-     - 35.76 ns
+     - 20.21 ns
+     - 50.27 ns
+     - 20.74 ns
+     - 21.42 ns
    * - fast, 2.5 Mbps
      - 0
-     - 14.02 ns
-     - 16.31 ns
-     - 14.42 ns
-     - 13.98 ns
+     - 23.39 ns
+     - 25.59 ns
+     - 23.81 ns
+     - 23.04 ns
 
 Every bit of every record was received. The least margin of the long
 records is 0.2 to 0.5 ns below that of the quiet 64-bit records, which
@@ -1162,10 +1172,18 @@ per-device totals for these devices in its noise summary, so the benches
 add each resistor's own noise sources. Every jitter figure is below
 0.2 ns against a sampling margin of at least 5 ns.
 
-No block has feedback around an amplifier or a self-biased reference.
-Every bias comes from the ``iref`` pin through mirrors, so there is no
-second operating point to start from and no loop to compensate. The
-power-up bench gave the first good bit after 3.8, 6.2 and 2.8 us at tt,
-slow and fast at 343834b (section 3.3). It was not run on this release,
-whose bias block gained a cascode leg and whose comparator gained the range
-delay.
+No block has feedback around an amplifier. Every bias comes from the
+``iref`` pin through mirrors, with one loop: in the bias block XMNC takes
+its gate from a leg that XMP2 feeds from vbp, and vbp in turn needs current
+through XMNC, so the block also rests with no current. The start-up device
+XSU, a cascode in parallel with XMNC with its gate on vbn, conducts while
+XMN's drain is low and falls to a gate-source voltage near zero once XMNC
+holds that drain at vbn. From all nodes at zero, with vdd rising in 100 ns
+and ``ibias`` following from 100 to 200 ns, the PMOS unit tail reaches
+90 % of its current at 276, 254 and 236 ns at slow, tt and fast (bias
+block alone on its schematic, a transient deck that was run once and is
+not kept among the benches). The power-up bench of section 3.3 covers the
+whole circuit. Without XSU the loop started from leakage after
+1.1 to 1.7 us (failure note 7.13). The
+power-up bench gives the first good bit after 4.0, 6.2 and 2.8 us at tt,
+slow and fast (section 3.3), with the bias's start-up device in place.

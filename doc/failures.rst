@@ -450,3 +450,14 @@ its fix. Figures are from schematic runs at the corner named.
    with an unknown vector at slow and fast. The benches now use the new
    names, and a renamed resistor still stops the run rather than dropping
    its noise.
+
+7.13 Cascode leg of the bias waited for leakage
+   The cascode XMNC of note 7.1 takes its gate from a stacked copy fed by
+   XMP2, a unit on vbp, and vbp needs current through XMNC, so the block
+   can rest with no current. A transient of the bias block alone from all
+   nodes at zero started only from leakage, and the PMOS tail reached 90 %
+   of its current 1.1 to 1.7 us after the supply. XSU, a cascode in
+   parallel with XMNC with its gate on vbn, conducts while XMN's drain is
+   low and is off once XMNC holds it at vbn. The tail now reaches 90 %
+   236 to 276 ns after the supply starts to rise, and the unit tail
+   currents are unchanged.
