@@ -170,7 +170,7 @@ The table gives every row of the specification at each corner. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and MIM at wcs) and
 fast (ff, 1.32 V, 85 C, resistors and MIM at bcs). The figures come from
 ``make test`` (``signoff run signoff/fskd.toml``) in the clean-clone CI run
-at dc8ca7d. Td comes from 30 fixed-seed mismatch samples at each corner, and
+at 77529f8. Td comes from 30 fixed-seed mismatch samples at each corner, and
 its range over the samples is given. The last column gives what was
 simulated: "extracted" means the delay element, the comparator and the bias
 from their extractions with every other block from its schematic and
@@ -209,7 +209,7 @@ estimated wire loads, and "model" means the real-number model of section
      - 3 % (1 % goal)
      - 0.82 %
      - 1.31 %
-     - 1.29 %
+     - 1.30 %
      - extracted
    * - Bit errors, demod (20 bits, clean supply)
      - 0
@@ -249,7 +249,7 @@ estimated wire loads, and "model" means the real-number model of section
      - extracted
    * - Model Td against transistors
      - 4 %
-     - 0.061 %
+     - 0.060 %
      - 0.074 %
      - 0.066 %
      - model and extracted
@@ -339,7 +339,7 @@ at 5 ns or more.
    * - ber2m5, 2.5 Mbps with ripple
      - 48.6 ns
      - 21.4 ns
-     - 23.0 ns
+     - 23.1 ns
 
 ber2m5's margin at slow fell from 35.8 ns to 21.4 ns, because the range
 delay lengthens Td5 by about 15 ns and the sampling edge moves towards the
@@ -349,8 +349,10 @@ In demod the carrier enters on a negative half-wave 50 ns before a mid-bit
 edge of six idle 0-bits, so the monoflop fires on mid-bit edges until the
 preamble realigns it. The first preamble 1-bit got no clock at every corner.
 
-The plot adds the 10 mismatch samples of ber5m and ber2m5 at slow and fast
-from section 8 to the nominal figures (``make plots``).
+The plot gives the nominal figures of the CI run (``tclsh tools/plots.tcl
+-no-mismatch``). It leaves out the mismatch samples of section 8, because
+six ber2m5 samples stopped before their margin was read, and the plot needs
+all ten at each corner.
 
 .. image:: sampling_margin.png
    :width: 600
@@ -872,7 +874,7 @@ delay, so no stage of Td lies outside the block runs.
 
 The model's Td at tt is 126.57 ns on the 10 MHz range and 249.99 ns on the
 5 MHz range, against 126.65 ns and 250.14 ns on transistors, an error of
-0.061 % against the 4 % limit. ``make test`` in the CI run at dc8ca7d gave
+0.060 % against the 4 % limit. ``make test`` in the CI run at 77529f8 gave
 the errors listed below.
 
 .. list-table::
@@ -890,7 +892,7 @@ the errors listed below.
      - 126.65
      - 249.99
      - 250.14
-     - 0.061
+     - 0.060
    * - slow
      - 139.31
      - 139.37
@@ -906,7 +908,7 @@ the errors listed below.
 
 The planted fault of a reset switch drawn with a 16 um channel (its block
 runs start from empty capacitors) moved the error to 6.88 % at tt in a run
-made here on the sources of 343834b, and the CI run at dc8ca7d caught it
+made here on the sources of 343834b, and the CI run at 77529f8 caught it
 again through model_td.
 
 10.2 Long record
@@ -991,7 +993,7 @@ moves below, against the ``tdstep`` rows of section 4 (extracted).
    * - 5 MHz, model / extracted
      - 0.87 / 0.82 %
      - 1.26 / 1.31 %
-     - 1.29 / 1.29 %
+     - 1.29 / 1.30 %
 
 The model was also run on the benches' own 64-bit PRBS-7 records with the
 ripple and without noise. Its sampling margin is from 0.7 ns below to
@@ -1024,25 +1026,25 @@ ripple and without noise. Its sampling margin is from 0.7 ns below to
      - 13.35 ns
      - 15.51 ns
      - 13.55 ns
-     - 13.26 ns
+     - 13.25 ns
    * - tt, 2.5 Mbps
      - 0
      - 48.03 ns
      - 50.20 ns
      - 48.53 ns
-     - 48.62 ns
+     - 48.63 ns
    * - slow, 2.5 Mbps
      - 0
      - 20.21 ns
      - 50.27 ns
      - 20.74 ns
-     - 21.42 ns
+     - 21.40 ns
    * - fast, 2.5 Mbps
      - 0
      - 23.39 ns
      - 25.59 ns
      - 23.81 ns
-     - 23.04 ns
+     - 23.05 ns
 
 Every bit of every record was received. The least margin of the long
 records is 0.2 to 0.5 ns below that of the quiet 64-bit records, which

@@ -16,7 +16,7 @@ set output out
 spread(corner, sample) = corner + (samples > 1 ? 0.5 * ((sample - 1.0) / (samples - 1) - 0.5) : 0)
 
 set multiplot layout 1,2 margins 0.08,0.98,0.12,0.84 spacing 0.08,0 \
-    title sprintf("Td per corner, mismatch run of %d fixed-seed samples per corner\ndelay element extracted, other blocks schematic", samples)
+    title sprintf("Td per corner, mismatch run of %d fixed-seed samples per corner\ndelay element, comparator and bias extracted, other blocks schematic", samples)
 set xrange [-0.5:2.5]
 set xtics ("tt" 0, "slow" 1, "fast" 2) scale 0
 set grid ytics

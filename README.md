@@ -29,7 +29,7 @@ stimulation microsystems" (Journal of Zhejiang University SCIENCE A, 2006), Meth
 ## 1. Results
 
 The table gives the worst figure over the tt, slow and fast corners for every row of the specification. The
-figures come from `make test` (`signoff run signoff/fskd.toml`) in the clean-clone CI run at dc8ca7d. The delay
+figures come from `make test` (`signoff run signoff/fskd.toml`) in the clean-clone CI run at 77529f8. The delay
 element, the comparator and the bias are drawn and simulated from their extractions, and the limiter, Schmitt
 trigger, monoflop and flip-flop from their schematics with estimated wire loads. Td comes from 30 fixed-seed
 mismatch samples a corner. doc/datasheet.rst has every corner, the crossings and the mismatch runs.
@@ -42,7 +42,7 @@ mismatch samples a corner. doc/datasheet.rst has every corner, the crossings and
 | Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 1.31 % (slow)      | tdstep, three blocks extracted   |
 | bit errors, 20 bits at 5 Mbps             | 0                  | 0                  | demod, three blocks extracted    |
 | bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0, least margin 8.94 ns (slow) | ber5m, three blocks extracted |
-| bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0, least margin 21.42 ns (slow) | ber2m5, three blocks extracted |
+| bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0, least margin 21.40 ns (slow) | ber2m5, three blocks extracted |
 | power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 88.8 µW (tt)       | power, three blocks extracted    |
 | model Td against transistors              | 4 %                | 0.074 % (slow)     | model, three blocks extracted    |
 | bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 8.92 ns (slow, 5 Mbps) | make model-ber, model |
@@ -136,7 +136,7 @@ recorded below.
 | `.ci/run` on a clean clone at 2056f3d, with model, logic and flow, both configurations SIGNOFF PASS | 8 cores | 903 s (15 min) |
 | `.ci/run` on a clean clone at 89baeab, 4u/1.6u comparator mirror, empty pending list, both configurations SIGNOFF PASS | 8 cores, a 3-core mismatch run beside it | 1301 s (22 min) |
 | `.ci/run` on a clean clone at dc8ca7d, comparator and bias drawn, all four configurations SIGNOFF PASS | 8 cores, alone | 1580 s (26 min) |
-| `.ci/run` on a clean clone at CIHASH, start-up device in the bias, all four configurations SIGNOFF PASS | 8 cores, alone | CITIME |
+| `.ci/run` on a clean clone at 77529f8, start-up device in the bias, all four configurations SIGNOFF PASS | 8 cores, alone | 1559 s (26 min) |
 
 The first two runs were of the first cut with every block on its schematic. The third adds the layout, its DRC,
 LVS and extracted benches, the duty rows with 30 samples at each corner and two planted faults. It ended with
@@ -148,7 +148,9 @@ the datasheet gives. The commit after it changes only the datasheet, the README 
 drawn comparator and bias with their own configurations, the range delay and the comparator's bench tests, with
 ber5m, demod and power at a 0.2 ns largest time step (ber2m5 stays at 0.1 ns, doc/failures.rst note 7.11): 79 own
 tests passed, and fskd_delay, fskd_comp, fskd_bias and fskd ended with SIGNOFF PASS while the pending list names
-the open items. The seventh adds the bias's start-up device.
+the open items. The seventh adds the bias's start-up device, with the same counts and verdicts, and its figures are
+those that this README and the datasheet give. The commit after it changes only the datasheet, the README and two
+plots.
 
 ## 5. Files
 
