@@ -803,6 +803,13 @@ and ``make test`` prints it.
      - the carrier detect and its clear of the word logic are not built
    * - DR-21
      - the input-range and ripple sweeps to failure are not built
+   * - ber2m5_mismatch
+     - the mismatch record of ber2m5 covers 14 of 20 samples at a 0.2 ns
+       largest step (section 8)
+   * - tdstep_reference
+     - the tdstep bench's reference pulse reads 0.2 to 0.27 % off the later
+       pulses at the nominal supply, so every step figure carries that
+       offset; not yet examined
 
 Two figures miss a goal that gates nothing. The 1 % stretch goal of the
 supply step is missed at slow and fast (failure notes 2.12, 7.8 and 7.9),
