@@ -772,6 +772,11 @@ the range of the sampling margin over the samples that ran.
      - 15.49 to 24.69 ns
      - 0 in 8 samples
      - 19.97 to 26.41 ns
+   * - ber2m5, 64 bits at 2.5 Mbps with ripple, 0.1 ns step
+     - 0 in samples 1 to 7
+     - 15.48 to 24.71 ns
+     - 0 in samples 1 to 7
+     - 20.06 to 26.39 ns
 
 Every sample that ran received every bit, and every least margin is above
 the 5 ns of the own margin rows. The narrowest is a 0-bit of ber5m at slow,
@@ -779,8 +784,10 @@ where Td10 is longest (5.45 ns in the release before). The ber2m5 samples
 were run with the 0.2 ns largest time step first tried for CI, and 4 of 10
 at slow and 2 of 10 at fast stopped with a time step too small (failure
 note 7.11), so ber2m5 went back to 0.1 ns. One of the stopped samples ran
-through at 0.1 ns. The ber2m5 samples were not run again at 0.1 ns on this
-release for lack of time, so its mismatch record covers 14 of 20 samples.
+through at 0.1 ns. A run at 0.1 ns was then stopped for lack of time after
+samples 1 to 7 at each corner, which include four of the six that had
+stopped at 0.2 ns. Every one of them ran through, and samples 8 to 10 were
+not run at 0.1 ns.
 
 9. Open items of this release
 =============================
@@ -804,8 +811,8 @@ and ``make test`` prints it.
    * - DR-21
      - the input-range and ripple sweeps to failure are not built
    * - ber2m5_mismatch
-     - the mismatch record of ber2m5 covers 14 of 20 samples at a 0.2 ns
-       largest step (section 8)
+     - the mismatch record of ber2m5 at a 0.1 ns largest step covers
+       samples 1 to 7 at each corner (section 8)
    * - tdstep_reference
      - the tdstep bench's reference pulse reads 0.2 to 0.27 % off the later
        pulses at the nominal supply, so every step figure carries that
