@@ -21,7 +21,7 @@ XD2   vcn   vcn   xd    vss  sg13_lv_nmos w=2u   l=1u     $ copy of XMNC
 XD1   xd    xd    vss   vss  sg13_lv_nmos w=2u   l=2u     $ copy of XMD
 
 * start-up
-* XMNC takes its gate from a leg that XMP feeds, so with no current anywhere the
+* XMNC takes its gate from a leg that XMP2 feeds, so with no current anywhere the
 * leg would wait for leakage. XSU conducts while xn is low, and once XMNC holds
 * xn at vbn its gate-source voltage is near zero. It sits in parallel with XMNC,
 * so the current into vbp is XMN's current either way.

@@ -107,25 +107,26 @@ foreach {name committed command generated} $generators {
 # known: 40 % at every carrier, 60 % if the wrong edge were taken
 # glitch: an extra pulse a cycle, so no figure may be printed
 # stuck: no ckin edge, so the run must fail
-proc duty_run {name} {
-    catch {exec signoff sim tests/cases/duty/duty.toml duty --corner tt --samples 0 \
-        -D case=$name --out build/tests/duty_$name 2>@1} output
-    return $output
+# Each case runs the bench on its stand-in and must print a line that its
+# pattern matches.
+proc stand_in_cases {config bench cases} {
+    global passed failed
+    foreach {name pattern} $cases {
+        catch {exec signoff sim $config $bench --corner tt --samples 0 \
+            -D case=$name --out build/tests/${bench}_$name 2>@1} output
+        if {[regexp -line $pattern $output]} {
+            incr passed
+            puts "PASS ${bench}_$name"
+        } else {
+            incr failed
+            puts "FAIL ${bench}_$name: [string trim $output]"
+        }
+    }
 }
-set duty_cases {
+stand_in_cases tests/cases/duty/duty.toml duty {
     known  {duty10m_pct=(39\.9\d*|40\.0\d*), duty5m_pct=(39\.9\d*|40\.0\d*), duty2m5_pct=(39\.9\d*|40\.0\d*)$}
     glitch {duty10m_pct=none, duty5m_pct=none, duty2m5_pct=none}
     stuck  {found nothing}
-}
-foreach {name pattern} $duty_cases {
-    set output [duty_run $name]
-    if {[regexp -line $pattern $output]} {
-        incr passed
-        puts "PASS duty_$name"
-    } else {
-        incr failed
-        puts "FAIL duty_$name: [string trim $output]"
-    }
 }
 
 # ------------------------------------------------------------------
@@ -134,22 +135,11 @@ foreach {name pattern} $duty_cases {
 # known: 5 ns on the 10 MHz ramp and 10 ns on the 5 MHz ramp
 # falling: out falls at the crossing, so no trip may be read
 # stuck: out never rises; absent: no stand-in at all
-set comp_cases {
+stand_in_cases tests/cases/comp/comp.toml comp {
     known   {trip_ns=(4\.9\d*|5(\.0\d*)?), trip5_ns=(9\.9\d*|10(\.0\d*)?)$}
     falling {found nothing}
     stuck   {found nothing}
     absent  {there is no file}
-}
-foreach {name pattern} $comp_cases {
-    catch {exec signoff sim tests/cases/comp/comp.toml comp --corner tt --samples 0 \
-        -D case=$name --out build/tests/comp_$name 2>@1} output
-    if {[regexp -line $pattern $output]} {
-        incr passed
-        puts "PASS comp_$name"
-    } else {
-        incr failed
-        puts "FAIL comp_$name: [string trim $output]"
-    }
 }
 
 # ------------------------------------------------------------------

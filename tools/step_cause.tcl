@@ -527,17 +527,25 @@ puts ""
 # ------------------------------------------------------------------
 # Nodes of the mirror halves
 # ------------------------------------------------------------------
+# PMOS instance lines inside the fskd_delay subcircuit of a netlist
+proc delay_pmos {text} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $tokens 0]] eq ".subckt"} { set inside [expr {[lindex $tokens 1] eq "fskd_delay"}] }
+        if {$inside && [lindex $tokens 5] eq "sg13_lv_pmos"} { lappend lines $line }
+    }
+    return $lines
+}
+
 # PMOS devices grouped by gate, length and the unordered pair of their
 # channel nodes. A leg whose halves sit on different nodes shows as two
 # groups of one.
 proc pmos_groups {text} {
     set groups [dict create]
-    set inside 0
-    foreach line [split $text \n] {
-        set tokens [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $tokens 0]] eq ".subckt"} { set inside [expr {[lindex $tokens 1] eq "fskd_delay"}] }
-        if {!$inside || [lindex $tokens 5] ne "sg13_lv_pmos"} continue
-        lassign $tokens name drain gate source bulk
+    foreach line [delay_pmos $text] {
+        lassign [regexp -all -inline {\S+} $line] name drain gate source bulk
         if {[llength [lsort -unique [list $drain $gate $source $bulk]]] == 1} continue
         set key [list $gate [parameter $line l] [lsort [list $drain $source]] $bulk]
         dict lappend groups $key $name
@@ -678,11 +686,9 @@ if {$running > 0} { vwait done }
 # One half of each leg stands for the leg.
 proc mirror_devices {cells} {
     set legs [dict create]
-    set inside 0
-    foreach line [split $cells \n] {
+    foreach line [delay_pmos $cells] {
         set tokens [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $tokens 0]] eq ".subckt"} { set inside [expr {[lindex $tokens 1] eq "fskd_delay"}] }
-        if {!$inside || [lindex $tokens 5] ne "sg13_lv_pmos" || [parameter $line l] ne "4u"} continue
+        if {[parameter $line l] ne "4u"} continue
         foreach node [list [lindex $tokens 1] [lindex $tokens 3]] {
             if {[regexp {^src[123]$} $node] && ![dict exists $legs $node]} {
                 dict set legs $node [string tolower [lindex $tokens 0]]
