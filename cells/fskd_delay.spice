@@ -52,15 +52,15 @@ XMS   bot   range_5m vss vss sg13_lv_nmos w=2u   l=0.13u  $ beside the C2 array,
 * C2 has its top plate on bot and its Metal5 bottom plate on ramp. The bottom
 * plate carries most of a unit's capacitance to vss, and on bot that would
 * count twice in Td10 but not at all in Td5.
-XC1a  ramp  vss   cap_cmim w=12.03u l=12.03u              $ 219 fF unit, smallest that keeps the 5 MHz ramp at 202 ns at fast
-XC1b  ramp  vss   cap_cmim w=12.03u l=12.03u
-XC1c  ramp  vss   cap_cmim w=12.03u l=12.03u
-XC1d  ramp  vss   cap_cmim w=12.03u l=12.03u
-XC1e  ramp  vss   cap_cmim w=12.03u l=12.03u
-XC2a  bot   ramp  cap_cmim w=12.03u l=12.03u
-XC2b  bot   ramp  cap_cmim w=12.03u l=12.03u
-XC2c  bot   ramp  cap_cmim w=12.03u l=12.03u
-XC2d  bot   ramp  cap_cmim w=12.03u l=12.03u
-XC2e  bot   ramp  cap_cmim w=12.03u l=12.03u
+XC1a  ramp  vss   cap_cmim w=12.06u l=12.06u              $ 220 fF unit: centres Td10 on the extracted timer
+XC1b  ramp  vss   cap_cmim w=12.06u l=12.06u
+XC1c  ramp  vss   cap_cmim w=12.06u l=12.06u
+XC1d  ramp  vss   cap_cmim w=12.06u l=12.06u
+XC1e  ramp  vss   cap_cmim w=12.06u l=12.06u
+XC2a  bot   ramp  cap_cmim w=12.06u l=12.06u
+XC2b  bot   ramp  cap_cmim w=12.06u l=12.06u
+XC2c  bot   ramp  cap_cmim w=12.06u l=12.06u
+XC2d  bot   ramp  cap_cmim w=12.06u l=12.06u
+XC2e  bot   ramp  cap_cmim w=12.06u l=12.06u
 
 .ends fskd_delay

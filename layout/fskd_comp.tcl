@@ -6,8 +6,8 @@
 # ------------------------------------------------------------------
 # Device sizes (um), as in the schematic
 # ------------------------------------------------------------------
-set pair_w      5.0
-set pair_l      1.0
+set pair_w      10.0
+set pair_l      0.5
 set mirror_w    4.0
 set mirror_l    1.6
 set unit_w      4.0         ;# tail and bias units
@@ -83,25 +83,28 @@ set t_inn       [expr {$pair_top + 1.9}]
 set x(XMTa)   22.6
 set x(XMTb)   26.0
 set x(XMTc)   29.4
-set x(XM6)    32.8
-set x(XMD2)   35.1
-set x(XMD1)   37.1
-set x(XMP8)   39.4
-set x(XMP7)   40.8
-set x(XMY2)   42.2
-set x(XMY1)   44.2
-set x(XMRP)   46.5
-set x(XM5)    32.3
-set x(XMD3)   35.1
-set x(XMY)    37.1
-set x(XMN8)   39.4
-set x(XMN7)   40.8
-set x(XMY3)   42.2
-set x(XMRN)   46.5
+set x(XMTd)   32.8
+set x(XMTe)   36.2
+set x(XMTf)   39.6
+set x(XM6)    43.0
+set x(XMD2)   45.3
+set x(XMD1)   47.3
+set x(XMP8)   49.6
+set x(XMP7)   51.0
+set x(XMY2)   52.4
+set x(XMY1)   54.4
+set x(XMRP)   56.7
+set x(XM5)    42.5
+set x(XMD3)   45.3
+set x(XMY)    47.3
+set x(XMN8)   49.6
+set x(XMN7)   51.0
+set x(XMY3)   52.4
+set x(XMRN)   56.7
 
 set pair_well_right 18.9
 set vdd_well_left   20.9
-set vdd_well_right  47.6
+set vdd_well_right  57.8
 set vss_x           19.9
 
 # ------------------------------------------------------------------
@@ -174,13 +177,13 @@ proc net_label {name layer x y} {
 # Input pair, D A B B A D in its own NWell on tail
 # ------------------------------------------------------------------
 # A = XM1 (inp), B = XM2 (inn), each as two halves. The pair columns sit
-# 0.3 um left of the mirror columns, so that each pair drain lies straight
-# above the mirror drain of the same net.
+# left of the mirror columns by the difference of their strip offsets, so
+# that each pair drain lies straight above the mirror drain of the same net.
 set order {D A B B A D}
 set pair_sd [sd $pair_l]
 for {set i 0} {$i < 6} {incr i} {
     set xm($i) [expr {$mirror_x0 + $i * $column}]
-    set xp($i) [expr {$xm($i) - 0.3}]
+    set xp($i) [expr {$xm($i) - [sd $mirror_l] + [sd $pair_l]}]
 }
 set tags {DUMP0 1a 2a 2b 1b DUMP5}
 for {set i 0} {$i < 6} {incr i} {
@@ -203,6 +206,7 @@ for {set i 0} {$i < 6} {incr i} {
     track_via $source $t_tail
     switch [lindex $order $i] {
         D {
+            vwire m2 $xp($i) $gate_y [expr {$gate_y + 0.3}] 0.3
             rect m1 [expr {$xp($i) - 0.84}] [expr {$pair_top - 0.3}] [expr {$xp($i) + 0.84}] [expr {$gate_y + 0.105}]
         }
         A {
@@ -213,6 +217,7 @@ for {set i 0} {$i < 6} {incr i} {
         B {
             vwire m2 $drain $strip_bottom $n_top 0.2
             track_via $drain $t_o1
+            vwire m2 $xp($i) $gate_y [expr {$gate_y + 0.3}] 0.3
             square via2 $xp($i) $gate_y 0.3
             vwire m3 $xp($i) $gate_y $t_inn 0.3
         }
@@ -255,7 +260,7 @@ vwire m3 $xm(1) $mirror_gate $t_o1n 0.3
 # ------------------------------------------------------------------
 set unit_sd [sd $unit_l]
 set switch_sd [sd $switch_l]
-foreach name {XMTa XMTb XMTc XMD1 XMY1} {
+foreach name {XMTa XMTb XMTc XMTd XMTe XMTf XMD1 XMY1} {
     place_p $cell_unit $name $x($name) $p_bottom $unit_w
 }
 place_p $cell_xm6 XM6 $x(XM6) $p_bottom $xm6_w
@@ -271,23 +276,24 @@ tie_strip n $p_tie [expr {$vdd_well_left + 0.6}] [expr {$vdd_well_right - 0.6}]
 
 # sources on vdd
 foreach {name l w} [list XMTa $unit_l $unit_w XMTb $unit_l $unit_w XMTc $unit_l $unit_w \
+        XMTd $unit_l $unit_w XMTe $unit_l $unit_w XMTf $unit_l $unit_w \
         XM6 $unit_l $xm6_w XMD1 $unit_l $unit_w XMY1 $unit_l $unit_w \
         XMP7 $switch_l $nor_w XMRP $switch_l $switch_w] {
     source_to_tie $x($name) $l [expr {$p_bottom + $w - 0.1}] $p_tie
 }
 
 # bias gates on vbp
-foreach name {XMTa XMTb XMTc XM6 XMD1 XMY1} {
+foreach name {XMTa XMTb XMTc XMTd XMTe XMTf XM6 XMD1 XMY1} {
     gate_stub $x($name) $p_bottom $t_vbp
     track_via $x($name) $t_vbp
 }
 hwire m3 $t_vbp $x(XMTa) $x(XMY1) 0.3
 
 # tail unit drains
-foreach name {XMTa XMTb XMTc} {
+foreach name {XMTa XMTb XMTc XMTd XMTe XMTf} {
     track_via [drain_lane $x($name) $unit_l $unit_w $p_bottom $t_tail] $t_tail
 }
-hwire m3 $t_tail [expr {$xp(0) + $pair_sd}] [expr {$x(XMTc) - $unit_sd - 0.35}] 0.3
+hwire m3 $t_tail [expr {$xp(0) + $pair_sd}] [expr {$x(XMTf) - $unit_sd - 0.35}] 0.3
 
 # series nodes dsrc, pu and ysrc
 set jumper_y [expr {$p_bottom + 0.5}]
@@ -374,12 +380,12 @@ tie_strip p $n_tie [expr {$xm(0) - 1.0}] [expr {$x(XMRN) + 0.8}]
 # ------------------------------------------------------------------
 # XCR over the pair, XCD over the range delay
 # ------------------------------------------------------------------
-set cap_bottom 13.2
+set cap_bottom 15.7
 set xcr_plate [expr {$xcr_w / 2.0 + 0.6}]
 set xcd_plate [expr {$xcd_w / 2.0 + 0.6}]
 set xcr_x [expr {($xp(0) + $xp(5)) / 2.0}]
 set xcr_y [expr {$cap_bottom + $xcr_plate}]
-set xcd_x 36.0
+set xcd_x 46.2
 set xcd_y [expr {$cap_bottom + $xcd_plate}]
 place $cell_xcr $xcr_x $xcr_y XCR
 place $cell_xcd $xcd_x $xcd_y XCD

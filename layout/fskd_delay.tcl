@@ -6,7 +6,7 @@
 # ------------------------------------------------------------------
 # Device sizes (um), as in the schematic
 # ------------------------------------------------------------------
-set unit_w      12.03       ;# C1 and C2 unit, w = l
+set unit_w      12.06       ;# C1 and C2 unit, w = l
 set xcc_w       20.0
 set xcg_w       30.0
 set mirror_w    40.0
