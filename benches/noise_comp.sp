@@ -113,7 +113,7 @@ let vncomp = vnout/$gaintrip
 
 * The OSDI device totals of this summary are wrong in ngspice 45, so
 * each resistor is summed from its own sources. x0 is Magic's name for
-* XRF of the extracted fskd_bias, x11 and x29 for XRC and XRF of fskd_delay.
+* XRF of the extracted fskd_bias, x39 and x12 for XRC and XRF of fskd_delay.
 let poly = 0
 let poly = poly + "onoise_total_n.xbias.x0.nr1_body 1/f noise"^2
 let poly = poly + "onoise_total_n.xbias.x0.nr1_body thermal noise"^2
@@ -121,18 +121,18 @@ let poly = poly + "onoise_total_n.xbias.x0.nr1_end 1 parasitic shot noise"^2
 let poly = poly + "onoise_total_n.xbias.x0.nr1_end 1 resistance thermal noise"^2
 let poly = poly + "onoise_total_n.xbias.x0.nr1_end 2 parasitic shot noise"^2
 let poly = poly + "onoise_total_n.xbias.x0.nr1_end 2 resistance thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x11.nr1_body 1/f noise"^2
-let poly = poly + "onoise_total_n.xdelay.x11.nr1_body thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x11.nr1_end 1 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xdelay.x11.nr1_end 1 resistance thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x11.nr1_end 2 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xdelay.x11.nr1_end 2 resistance thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x29.nr1_body 1/f noise"^2
-let poly = poly + "onoise_total_n.xdelay.x29.nr1_body thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x29.nr1_end 1 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xdelay.x29.nr1_end 1 resistance thermal noise"^2
-let poly = poly + "onoise_total_n.xdelay.x29.nr1_end 2 parasitic shot noise"^2
-let poly = poly + "onoise_total_n.xdelay.x29.nr1_end 2 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x39.nr1_body 1/f noise"^2
+let poly = poly + "onoise_total_n.xdelay.x39.nr1_body thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x39.nr1_end 1 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xdelay.x39.nr1_end 1 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x39.nr1_end 2 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xdelay.x39.nr1_end 2 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x12.nr1_body 1/f noise"^2
+let poly = poly + "onoise_total_n.xdelay.x12.nr1_body thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x12.nr1_end 1 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xdelay.x12.nr1_end 1 resistance thermal noise"^2
+let poly = poly + "onoise_total_n.xdelay.x12.nr1_end 2 parasitic shot noise"^2
+let poly = poly + "onoise_total_n.xdelay.x12.nr1_end 2 resistance thermal noise"^2
 let polyshare = 100*poly/vnout^2
 let vrefshare = 100*onoise_total_rvref^2/vnout^2
 

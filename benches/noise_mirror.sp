@@ -74,7 +74,7 @@ print all > noise_summary.txt
 setplot previous
 
 * poly resistor sources, summed as power: XRF of fskd_bias (x0) and XRC
-* (x11) and XRF (x29) of fskd_delay under Magic's names in their extraction
+* (x39) and XRF (x12) of fskd_delay under Magic's names in their extraction
 let biasrf = 0*frequency
 let biasrf = biasrf + "onoise_n.xbias.x0.nr1_body 1/f noise"^2
 let biasrf = biasrf + "onoise_n.xbias.x0.nr1_body thermal noise"^2
@@ -83,19 +83,19 @@ let biasrf = biasrf + "onoise_n.xbias.x0.nr1_end 1 resistance thermal noise"^2
 let biasrf = biasrf + "onoise_n.xbias.x0.nr1_end 2 parasitic shot noise"^2
 let biasrf = biasrf + "onoise_n.xbias.x0.nr1_end 2 resistance thermal noise"^2
 let delayrc = 0*frequency
-let delayrc = delayrc + "onoise_n.xdelay.x11.nr1_body 1/f noise"^2
-let delayrc = delayrc + "onoise_n.xdelay.x11.nr1_body thermal noise"^2
-let delayrc = delayrc + "onoise_n.xdelay.x11.nr1_end 1 parasitic shot noise"^2
-let delayrc = delayrc + "onoise_n.xdelay.x11.nr1_end 1 resistance thermal noise"^2
-let delayrc = delayrc + "onoise_n.xdelay.x11.nr1_end 2 parasitic shot noise"^2
-let delayrc = delayrc + "onoise_n.xdelay.x11.nr1_end 2 resistance thermal noise"^2
+let delayrc = delayrc + "onoise_n.xdelay.x39.nr1_body 1/f noise"^2
+let delayrc = delayrc + "onoise_n.xdelay.x39.nr1_body thermal noise"^2
+let delayrc = delayrc + "onoise_n.xdelay.x39.nr1_end 1 parasitic shot noise"^2
+let delayrc = delayrc + "onoise_n.xdelay.x39.nr1_end 1 resistance thermal noise"^2
+let delayrc = delayrc + "onoise_n.xdelay.x39.nr1_end 2 parasitic shot noise"^2
+let delayrc = delayrc + "onoise_n.xdelay.x39.nr1_end 2 resistance thermal noise"^2
 let delayrf = 0*frequency
-let delayrf = delayrf + "onoise_n.xdelay.x29.nr1_body 1/f noise"^2
-let delayrf = delayrf + "onoise_n.xdelay.x29.nr1_body thermal noise"^2
-let delayrf = delayrf + "onoise_n.xdelay.x29.nr1_end 1 parasitic shot noise"^2
-let delayrf = delayrf + "onoise_n.xdelay.x29.nr1_end 1 resistance thermal noise"^2
-let delayrf = delayrf + "onoise_n.xdelay.x29.nr1_end 2 parasitic shot noise"^2
-let delayrf = delayrf + "onoise_n.xdelay.x29.nr1_end 2 resistance thermal noise"^2
+let delayrf = delayrf + "onoise_n.xdelay.x12.nr1_body 1/f noise"^2
+let delayrf = delayrf + "onoise_n.xdelay.x12.nr1_body thermal noise"^2
+let delayrf = delayrf + "onoise_n.xdelay.x12.nr1_end 1 parasitic shot noise"^2
+let delayrf = delayrf + "onoise_n.xdelay.x12.nr1_end 1 resistance thermal noise"^2
+let delayrf = delayrf + "onoise_n.xdelay.x12.nr1_end 2 parasitic shot noise"^2
+let delayrf = delayrf + "onoise_n.xdelay.x12.nr1_end 2 resistance thermal noise"^2
 
 * ------------------------------------------------------------------
 * Charge noise over the ramp window

@@ -14,7 +14,7 @@ XMTf  tail  vbp   vdd   vdd  sg13_lv_pmos w=4u   l=2u
 * input pair and mirror
 * The pair sits in its own well tied to tail, so a vdd step does not couple through the
 * well into the ramp and vref.
-XM1   o1n   inp   tail  tail sg13_lv_pmos w=10u  l=0.5u   $ 70 mV less Vgs than 5u/1u keeps the tail's drop at slow; same gate area, offset and ramp load
+XM1   o1n   inp   tail  tail sg13_lv_pmos w=10u  l=0.5u   $ 70 mV less Vgs than 5u/1u keeps the tail's drop at slow; same gate area, 5 fF less on the ramp
 XM2   o1    inn   tail  tail sg13_lv_pmos w=10u  l=0.5u
 XM3   o1n   o1n   vss   vss  sg13_lv_nmos w=4u   l=1.6u   $ short: fast mirror pole, slow corner gains most
 XM4   o1    o1n   vss   vss  sg13_lv_nmos w=4u   l=1.6u

@@ -88,7 +88,7 @@ of a 0-bit, because it is still busy. Bit sync holds while
 1/f0 < Td < 3/(2 f0) with margin for sampling, which gives the windows of
 section 4. C1 and C2 are five 219 fF MIM units each.
 
-.. list-table:: Timing at tt (block runs of the model bench, ``make model-params``, this release, delay element, comparator and bias extracted)
+.. list-table:: Timing at tt (block runs of the model bench, ``make model-params`` at 4b2bdff, delay element, comparator and bias extracted)
    :header-rows: 1
    :widths: 40 20 20
 
@@ -96,17 +96,17 @@ section 4. C1 and C2 are five 219 fF MIM units each.
      - 10 MHz range
      - 5 MHz range
    * - Ramp time to vref
-     - 117.8 ns
-     - 226.6 ns
+     - 118.9 ns
+     - 228.4 ns
    * - Ramp-node capacitance (ramp time IREF / VREF)
-     - 1.174 pF
-     - 2.267 pF
+     - 1.180 pF
+     - 2.279 pF
    * - Comparator delay
-     - 8.3 ns
-     - 22.9 ns
+     - 5.5 ns
+     - 19.1 ns
    * - Ramp cleared after trip
-     - 8.3 ns
-     - 8.0 ns
+     - 7.0 ns
+     - 7.2 ns
 
 The waveforms below come from ``make demo`` at 343834b (demod bench at tt, delay
 element extracted). The carrier starts misaligned in idle 0-bits, and the
@@ -138,7 +138,7 @@ it is within about 1 mV of its final value. The power-up bench ramps vdd
 from 0 in 100 ns with the carrier already on and a 64-bit PRBS-7 pattern at
 5 Mbps.
 
-.. list-table:: First good bit after the supply rises (``signoff sim signoff/fskd.toml powerup --corner C`` on this release, three blocks extracted)
+.. list-table:: First good bit after the supply rises (``signoff sim signoff/fskd.toml powerup --corner C`` at 4b2bdff, three blocks extracted)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -149,15 +149,15 @@ from 0 in 100 ns with the carrier already on and a 64-bit PRBS-7 pattern at
    * - First bit after which every bit is right
      - 20
      - 31
-     - 14
+     - 10
    * - Its start after vdd starts to rise
      - 4.0 us
      - 6.2 us
-     - 2.8 us
+     - 2.0 us
    * - Least sampling margin from that bit on
-     - 8.7 ns
-     - 2.5 ns
-     - 14.5 ns
+     - 10.5 ns
+     - 5.0 ns
+     - 6.5 ns
 
 A link must therefore wait about 7 us after the supply rises before its
 first frame. The margin is small just after the first good bit, because Td
@@ -311,7 +311,15 @@ corner with the limits.
 The supply step is the corner's signed vstep (+100 mV at tt and slow, -100 mV
 at fast) with a 1 ns edge. Each range takes four steps, two of them 2 ns
 into a ramp and two mid-ramp, in both directions, and the move is the
-largest change of Td against the last pulse before the first step. The
+largest change of Td against the last pulse before the first step. That
+last pulse is settled: with no step (``--at vstep=0``) the pulses of each
+range at fast agree within 0.006 ns (113.350 to 113.343 ns on the 10 MHz
+range, 222.629 to 222.615 ns on the 5 MHz range; ``signoff sim
+signoff/fskd.toml tdstep --corner fast --at vstep=0`` at 4b2bdff, three
+blocks extracted, outside CI). With the steps, pulses 6 and 10 lie 0.27 %
+below it although the supply has been back at nominal for 340 and 400 ns:
+that is the slow tail of the step through the mirror's gate filter, and
+it belongs to the move. The
 ripple is a 100 mV square wave of period 271 ns with 1 ns edges,
 asynchronous to the carrier and inside the supply range. The ``iref`` sink
 has 200 fF to vss in every bench.
@@ -459,8 +467,8 @@ dummies, each leg in two halves, and the schematic lists the same halves
 (failure note 7.8). C1 and C2 are interdigitated in ABBA order inside a
 ring of dummy units, C2 with its top plate on its floating node ``bot``
 and the range switch beside it. The filter resistor and its bypass sit over
-the mirror's NWell on vdd. The unit is 12.03 um square (219 fF), the
-smallest that keeps the 5 MHz ramp at or above 202 ns at fast.
+the mirror's NWell on vdd. The unit is 12.06 um square (220 fF), which
+centres Td10 on the extracted timer (failure note 7.14).
 
 .. image:: fskd_delay_layout.png
    :width: 600
@@ -475,9 +483,9 @@ rejection.
    * - Nodes
      - Capacitance
    * - ramp to vss
-     - 29.5 fF
+     - 29.7 fF
    * - bot to vss
-     - 8.3 fF
+     - 8.4 fF
    * - bot to ramp
      - 11.1 fF
    * - gatef to vss
@@ -514,7 +522,7 @@ bench, 20 fF of route and a comparator input on the ramp).
 The input pair stands in one row D A B B A D, each device in two halves,
 in its own NWell tied to ``tail``. The load mirror lies below it in the
 same order, each pair drain straight above the mirror drain of its net.
-The three tail units, the second stage's load and the range delay's two
+The six tail units, the second stage's load and the range delay's two
 bias units share one row on vdd beside the pair. The range delay and the
 output gate are stacked PMOS over NMOS. XCR sits over the pair and XCD
 over the range delay. The ramp input enters on Metal2 at the block's edge
@@ -525,8 +533,10 @@ and runs only over the pair, away from o2, out and the vdd tie.
 
 The ramp input is the node whose capacitance enters Td directly. The table
 gives its extracted wiring and the gate capacitance of the input device
-XM1 (both halves), from an operating point of the ``comp`` bench's
-schematic at tt, slow and fast.
+XM1 (10u/0.5u, whole as the schematic gives it), from an operating point
+of the ``comp`` bench's schematic at tt, slow and fast, at 4b2bdff.
+The wiring is read from the extraction of ``signoff run
+signoff/fskd_comp.toml`` at the same commit.
 
 .. list-table:: Capacitance on the comparator's nodes
    :header-rows: 1
@@ -536,28 +546,35 @@ schematic at tt, slow and fast.
      - Capacitance
      - Parts
    * - inp, wiring (extracted)
-     - 3.16 fF
-     - 1.44 fF to tail, 1.14 fF to vss, 0.33 fF to inn, 0.23 fF to o1n, none to o2, out or vdd
+     - 3.05 fF
+     - 1.41 fF to tail, 1.01 fF to vss, 0.32 fF to inn, 0.28 fF to o1n, 0.02 fF to o1, none to o2, out or vdd
    * - inp, gate of XM1 at the crossing
-     - 35.2 to 36.4 fF
-     - 36.2 fF at tt, 35.2 fF at slow, 36.4 fF at fast, with inp = inn = 0.4 V
+     - 30.6 to 31.2 fF
+     - 31.2 fF at tt, 30.6 fF at slow, 31.1 fF at fast, with inp = inn = 0.4 V
    * - inp, gate of XM1 with the ramp at 0 V
-     - 41.1 to 44.9 fF
+     - 42.9 to 46.7 fF
      - at the ramp's start
    * - tail, wiring
-     - 10.68 fF
+     - 18.02 fF
      -
    * - o1, wiring
-     - 5.89 fF
+     - 7.91 fF
      -
    * - o2, wiring
-     - 6.03 fF
+     - 6.02 fF
      -
 
 The block's own row is its trip delay on a ramp of the 10 MHz slope (0.4 V
 in 118 ns), from the ramp's crossing of vref to ``out``, with diode biases
 of 4 uA and a kit inverter and 10 fF on ``out`` (``comp`` bench). The same
-delay on the 5 MHz slope through the range delay is given without a row.
+delay on the 5 MHz slope through the range delay is given without a row,
+and so is that delay with range_5m held low (a copy of the bench run
+outside CI at 4b2bdff), whose difference is the range delay: 13.5, 17.4
+and 11.1 ns at tt, slow and fast. The extracted rows are from ``signoff
+run signoff/fskd_comp.toml`` at 4b2bdff, the schematic row from the same
+bench on the schematic. Six tail units and the 10u/0.5u pair took about
+3 ns off every corner against the 5u/1u pair on three units (8.71, 9.77
+and 8.59 ns, failure note 7.14).
 
 .. list-table:: Trip delay of the comparator alone
    :header-rows: 1
@@ -570,19 +587,24 @@ delay on the 5 MHz slope through the range delay is given without a row.
      - fast
    * - 10 MHz slope, extracted
      - 4 to 12 ns
-     - 8.71 ns
-     - 9.77 ns
-     - 8.59 ns
+     - 5.95 ns
+     - 6.59 ns
+     - 5.64 ns
    * - 5 MHz slope, extracted
      -
-     - 23.83 ns
-     - 28.98 ns
-     - 21.30 ns
+     - 20.32 ns
+     - 25.15 ns
+     - 17.23 ns
+   * - 5 MHz slope with range_5m held low, extracted
+     -
+     - 6.81 ns
+     - 7.73 ns
+     - 6.17 ns
    * - 10 MHz slope, schematic
      -
-     - 7.82 ns
-     - 8.75 ns
-     - 7.80 ns
+     - 5.38 ns
+     - 5.95 ns
+     - 5.13 ns
 
 6.3 Bias
 --------
@@ -631,7 +653,7 @@ with the tail's drain held where it sits at tt in the whole circuit
 
 The benches that pass through the timer were run once at the crossings of
 the specification's ranges with ``make crossings CROSS_RUNS="td tdstep
-monoflop demod"`` on this release (``signoff sim`` with ``--at``, and
+monoflop demod"`` at 4b2bdff (``signoff sim`` with ``--at``, and
 crossings/fskd_crossings.toml for the passives against the transistors).
 The crossings are slow at 85 C, fast at 1.08 V (with a +100 mV step and
 ripple, so that the supply stays in its range), fast at 0 C, ss devices
@@ -654,32 +676,32 @@ vbn are those of this release. Every row held at every crossing.
      - ff, wcs
    * - Td, 10 MHz range
      - 105 to 145 ns
-     - 137.8 to 142.0
-     - 113.4 to 117.0
-     - 112.5 to 116.2
-     - 114.6 to 118.4
-     - 135.5 to 139.7
+     - 135.5 to 138.9
+     - 111.9 to 114.8
+     - 111.2 to 114.4
+     - 112.6 to 115.7
+     - 134.1 to 137.6
    * - Td, 5 MHz range
      - 210 to 290 ns
-     - 272.8 to 281.2
-     - 220.9 to 228.0
-     - 221.3 to 228.5
-     - 226.8 to 234.1
-     - 267.1 to 275.3
+     - 270.2 to 277.3
+     - 219.1 to 224.6
+     - 219.7 to 226.0
+     - 224.6 to 231.0
+     - 265.1 to 272.2
    * - Td move for a step, 10 MHz
      - 3 %
-     - 1.74 %
-     - 1.88 %
-     - 1.62 %
-     - 2.20 %
-     - 1.13 %
+     - 1.39 %
+     - 1.90 %
+     - 1.64 %
+     - 1.83 %
+     - 1.14 %
    * - Td move for a step, 5 MHz
      - 3 %
-     - 1.32 %
-     - 1.22 %
-     - 1.06 %
-     - 1.75 %
-     - 0.75 %
+     - 1.11 %
+     - 1.20 %
+     - 1.07 %
+     - 1.54 %
+     - 0.76 %
    * - Monoflop pulses, lowest clk peak
      - 3, 95 %
      - 5, 100 %
@@ -696,14 +718,18 @@ vbn are those of this release. Every row held at every crossing.
      - 0
    * - demod sampling margin
      - at least 5 ns
-     - 9.2 ns
-     - 14.9 ns
-     - 14.0 ns
-     - 16.2 ns
      - 12.0 ns
+     - 13.3 ns
+     - 12.5 ns
+     - 14.0 ns
+     - 13.5 ns
 
-The narrowest end is Td10 at slow and 85 C, 3.0 ns inside 145 ns (2.4 ns
-before). Td5's lowest end is now 10.9 ns above 210 ns, at fast and 1.08 V.
+The narrowest end is Td10 at slow and 85 C, 6.1 ns inside 145 ns (3.0 ns
+before the comparator's tail was doubled, failure note 7.14), and Td10 at
+fast and 0 C is 6.2 ns above 105 ns. Td5's lowest end is 9.1 ns above
+210 ns, at fast and 1.08 V. On the 10 MHz range the step move fell at
+slow and 85 C (1.74 to 1.39 %) and at ss/bcs (2.20 to 1.83 %) and changed
+by at most 0.02 % at the other three crossings.
 
 .. list-table:: Limiter figures at the crossings (b97f644, schematic)
    :header-rows: 1
@@ -749,9 +775,10 @@ before). Td5's lowest end is now 10.9 ns above 210 ns, at fast and 1.08 V.
 ================================
 
 ber5m and ber2m5 were run with 10 fixed-seed mismatch samples at slow and
-fast with ``make mismatch`` on this release (delay element, comparator and
-bias extracted, other blocks schematic). The table gives the bit errors and
-the range of the sampling margin over the samples that ran.
+fast with ``make mismatch`` at 4b2bdff (delay element, comparator and bias
+extracted, other blocks schematic), ber2m5 at its 0.1 ns largest time
+step. The table gives the bit errors and the range of the sampling margin
+over the samples.
 
 .. list-table:: Whole circuit with mismatch, 10 samples a corner
    :header-rows: 1
@@ -764,30 +791,22 @@ the range of the sampling margin over the samples that ran.
      - margin, fast
    * - ber5m, 64 bits at 5 Mbps with ripple
      - 0
-     - 6.10 to 11.02 ns
+     - 9.27 to 12.49 ns
      - 0
-     - 11.01 to 14.57 ns
-   * - ber2m5, 64 bits at 2.5 Mbps with ripple, 0.2 ns step
-     - 0 in 6 samples
-     - 15.49 to 24.69 ns
-     - 0 in 8 samples
-     - 19.97 to 26.41 ns
-   * - ber2m5, 64 bits at 2.5 Mbps with ripple, 0.1 ns step
-     - 0 in samples 1 to 7
-     - 15.48 to 24.71 ns
-     - 0 in samples 1 to 7
-     - 20.06 to 26.39 ns
+     - 10.50 to 13.00 ns
+   * - ber2m5, 64 bits at 2.5 Mbps with ripple
+     - 0
+     - 20.60 to 26.50 ns
+     - 0
+     - 18.97 to 23.96 ns
 
-Every sample that ran received every bit, and every least margin is above
-the 5 ns of the own margin rows. The narrowest is a 0-bit of ber5m at slow,
-where Td10 is longest (5.45 ns in the release before). The ber2m5 samples
-were run with the 0.2 ns largest time step first tried for CI, and 4 of 10
-at slow and 2 of 10 at fast stopped with a time step too small (failure
-note 7.11), so ber2m5 went back to 0.1 ns. One of the stopped samples ran
-through at 0.1 ns. A run at 0.1 ns was then stopped for lack of time after
-samples 1 to 7 at each corner, which include four of the six that had
-stopped at 0.2 ns. Every one of them ran through, and samples 8 to 10 were
-not run at 0.1 ns.
+Every sample received every bit, and every least margin is above the 5 ns
+of the own margin rows. The narrowest is ber5m at slow, 9.27 ns (6.10 ns
+before the comparator's tail was doubled), because Td10 at slow is about
+2.7 ns shorter. At fast the least ber5m margin fell from 11.01 to
+10.50 ns. All 20 ber2m5 samples ran through at 0.1 ns
+(at 0.2 ns, 6 of 20 had stopped with a time step too small, failure note
+7.11).
 
 9. Open items of this release
 =============================
@@ -803,20 +822,15 @@ and ``make test`` prints it.
    * - Item
      - Reason
    * - td_end_margins
-     - Td10 ends 3.7 ns inside 145 ns at slow against the aim of 5 ns, and
-       Td10's fast end (8.1 ns) and Td5's slow end (8.1 ns) are narrower
-       than before (8.8 and 23.2 ns), failure note 7.10
+     - every end of both Td rows lies at least 6.3 ns inside at slow and
+       fast (30 extracted samples), but Td10's fast end (6.8 ns) and Td5's
+       slow end (11.1 ns) are narrower than at 726343e (8.8 and 23.2 ns);
+       keeping all four as wide needs no range delay and about 2 ns less
+       Td10 spread (failure note 7.14)
    * - DR-17, DR-19
      - the carrier detect and its clear of the word logic are not built
    * - DR-21
      - the input-range and ripple sweeps to failure are not built
-   * - ber2m5_mismatch
-     - the mismatch record of ber2m5 at a 0.1 ns largest step covers
-       samples 1 to 7 at each corner (section 8)
-   * - tdstep_reference
-     - the tdstep bench's reference pulse reads 0.2 to 0.27 % off the later
-       pulses at the nominal supply, so every step figure carries that
-       offset; not yet examined
 
 Two figures miss a goal that gates nothing. The 1 % stretch goal of the
 supply step is missed at slow and fast (failure notes 2.12, 7.8 and 7.9),
@@ -855,8 +869,8 @@ slow terms, the change of the limiter delays (K_RISE, K_FALL), of the ramp
 current (K_IRAMP) and of the fixed delays (K_FIX) per volt, come from the
 model bench run a second time at vdd + vstep (``make model-ber``).
 
-The parameters at tt are listed below, from ``make model-params`` on this
-release (delay element, comparator and bias extracted, other blocks
+The parameters at tt are listed below, from ``make model-params`` at
+4b2bdff (delay element, comparator and bias extracted, other blocks
 schematic). The comparator's delay on the 5 MHz range holds its range
 delay, so no stage of Td lies outside the block runs.
 
@@ -868,13 +882,13 @@ delay, so no stage of Td lies outside the block runs.
      - Value
      - Meaning
    * - C10, C5
-     - 1.174, 2.267 pF
+     - 1.180, 2.279 pF
      - ramp capacitance of each range, from the slope
    * - T_START10, T_START5
-     - 0.52, 0.04 ns
+     - 0.95, 0.59 ns
      - clk rising to the ramp's straight-line start
    * - T_COMP10, T_COMP5
-     - 8.31, 22.88 ns
+     - 5.47, 19.13 ns
      - ramp at VREF to trip rising
    * - T_SET, T_LATCH, T_CQ
      - 0.49, 0.38, 0.35 ns
@@ -883,12 +897,12 @@ delay, so no stage of Td lies outside the block runs.
      - 8.35, 8.48 ns, 0.66 mV
      - limiter and Schmitt trigger
    * - K_IDYN, TAU_GATE, Q_JUMP
-     - 0.085 /V, 418 ns, 18.8 fC/V
+     - 0.086 /V, 399 ns, 18.6 fC/V
      - response of the ramp to a supply step
 
-The model's Td at tt is 126.57 ns on the 10 MHz range and 249.99 ns on the
-5 MHz range, against 126.65 ns and 250.14 ns on transistors, an error of
-0.060 % against the 4 % limit. ``make test`` in the CI run at 77529f8 gave
+The model's Td at tt is 124.80 ns on the 10 MHz range and 247.97 ns on the
+5 MHz range, against 124.86 ns and 248.12 ns on transistors, an error of
+0.059 % against the 4 % limit (same run). ``make test`` in the CI run at 77529f8 gave
 the errors listed below.
 
 .. list-table::
@@ -1133,7 +1147,7 @@ electrical violations (``signoff sim signoff/fskd.toml flow``).
 
 ngspice has no periodic noise analysis, so these figures are estimates
 from .noise at a DC operating point, integrated from 1 kHz to 10 GHz
-(``make noise`` on this release, benches noise_limiter, noise_comp and
+(``make noise`` at 4b2bdff, benches noise_limiter, noise_comp and
 noise_mirror, delay element, comparator and bias extracted, other blocks
 schematic). The limiter's noise is
 referred to rf_in through its gain at the carrier and divided by the
@@ -1163,17 +1177,17 @@ time. The figures are listed below.
      - 23.2
      - 29.2
    * - comparator input noise, uV rms
-     - 91
-     - 88
-     - 98
+     - 68
+     - 65
+     - 73
    * - Td jitter from the comparator, 10 / 5 MHz range, ps rms
-     - 26 / 51
-     - 28 / 55
-     - 26 / 50
+     - 20 / 38
+     - 21 / 40
+     - 19 / 37
    * - Td jitter from the mirror, 10 / 5 MHz range, ps rms
-     - 90 / 147
-     - 96 / 160
-     - 82 / 131
+     - 90 / 148
+     - 97 / 160
+     - 83 / 132
    * - share of the rhigh bias resistors in the limiter's noise, %
      - 25
      - 25
@@ -1201,5 +1215,5 @@ block alone on its schematic, a transient deck that was run once and is
 not kept among the benches). The power-up bench of section 3.3 covers the
 whole circuit. Without XSU the loop started from leakage after
 1.1 to 1.7 us (failure note 7.13). The
-power-up bench gives the first good bit after 4.0, 6.2 and 2.8 us at tt,
+power-up bench gives the first good bit after 4.0, 6.2 and 2.0 us at tt,
 slow and fast (section 3.3), with the bias's start-up device in place.

@@ -449,7 +449,9 @@ its fix. Figures are from schematic runs at the corner named.
    x0 to x29, the bias's XRF from xrf to x0), and ``make noise`` stopped
    with an unknown vector at slow and fast. The benches now use the new
    names, and a renamed resistor still stops the run rather than dropping
-   its noise.
+   its noise. Widening the array units to 12.06 um renamed XRC and XRF of
+   fskd_delay again (to x39 and x12), ``make noise`` stopped the same way,
+   and the benches took the new names.
 
 7.13 Cascode leg of the bias waited for leakage
    The cascode XMNC of note 7.1 takes its gate from a stacked copy fed by
@@ -461,3 +463,34 @@ its fix. Figures are from schematic runs at the corner named.
    low and is off once XMNC holds it at vbn. The tail now reaches 90 %
    236 to 276 ns after the supply starts to rise, and the unit tail
    currents are unchanged.
+
+7.14 Comparator tail short of its drop at slow
+   With the arrays held at 12.03 um (note 7.10), Td10 ended 3.7 ns inside
+   145 ns at slow. The extracted comparator took 9.77 ns at slow against
+   8.59 ns at fast on the 10 MHz slope. Its static trip lies within 2 mV
+   of vref at every corner, so the delay is o1 slewing about 0.35 V up to
+   XM5's trip on a differential current that grows with the ramp, which
+   goes as the square root of o1's capacitance over the pair's gm. At slow
+   the tail node sat 0.14 V below vdd, so the tail units left saturation,
+   and a fourth to sixth tail unit alone took 2.5 ns off at fast and only
+   1.4 ns at slow (schematic). A pair of 10u/0.5u, the same gate area as
+   5u/1u, needs about 70 mV less Vgs, and with six tail units (24 uA) the
+   extracted trip is 5.95, 6.59 and 5.64 ns at tt, slow and fast. Units of
+   12.06 um then centre Td10: 111.78 to 114.63 ns at fast and 134.75 to
+   138.64 ns at slow, Td5 219.49 to 224.95 ns and 270.82 to 278.90 ns
+   (``signoff sim signoff/fskd.toml td --samples 30`` at 4b2bdff), so every
+   end of both rows lies at least 6.3 ns inside.
+
+   Td10's fast end (6.8 ns) and Td5's slow end (11.1 ns) stay narrower
+   than at 726343e (8.8 and 23.2 ns). The range delay is 13.5, 17.4 and
+   11.1 ns at tt, slow and fast (the extracted ``comp`` bench with
+   range_5m held low, against its own trip5, outside CI). With C2 equal to
+   C1, Td10 at fast has to rise by at least 2.0 ns to end 8.8 ns inside,
+   which lifts Td5 by 4.0 ns; Td5 at slow then ends 23.2 ns inside only
+   with a range delay of at most 1.3 ns at slow, and with none at all Td5
+   at fast comes to 212.5 ns, its end at 726343e. So keeping all four ends
+   as wide as at 726343e leaves the thinnest end where it was, 2.5 ns, and
+   cannot meet the aim of 5 ns at every end at the same time. Both
+   together would need no range delay and Td10's spread over corners and
+   samples (26.9 ns, of which the MIM's 10 % takes about 22 ns) cut by
+   about 2 ns. The aim was taken.
