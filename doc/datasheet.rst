@@ -86,7 +86,7 @@ parasitic capacitance, and on the 10 MHz range also C2 in series with the
 capacitance of its floating plate. The monoflop ignores the second f0 edge
 of a 0-bit, because it is still busy. Bit sync holds while
 1/f0 < Td < 3/(2 f0) with margin for sampling, which gives the windows of
-section 4. C1 and C2 are five 219 fF MIM units each.
+section 4. C1 and C2 are five 220 fF MIM units each.
 
 .. list-table:: Timing at tt (block runs of the model bench, ``make model-params`` at 4b2bdff, delay element, comparator and bias extracted)
    :header-rows: 1
@@ -170,7 +170,7 @@ The table gives every row of the specification at each corner. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and MIM at wcs) and
 fast (ff, 1.32 V, 85 C, resistors and MIM at bcs). The figures come from
 ``make test`` (``signoff run signoff/fskd.toml``) in the clean-clone CI run
-at 77529f8. Td comes from 30 fixed-seed mismatch samples at each corner, and
+at 4e0913f. Td comes from 30 fixed-seed mismatch samples at each corner, and
 its range over the samples is given. The last column gives what was
 simulated: "extracted" means the delay element, the comparator and the bias
 from their extractions with every other block from its schematic and
@@ -189,27 +189,27 @@ estimated wire loads, and "model" means the real-number model of section
      - Kind
    * - Td, 10 MHz range
      - 105 to 145 ns
-     - 124.4 to 128.4 ns
-     - 136.8 to 141.3 ns
-     - 113.1 to 116.7 ns
+     - 122.9 to 126.3 ns
+     - 134.7 to 138.6 ns
+     - 111.8 to 114.6 ns
      - extracted
    * - Td, 5 MHz range
      - 210 to 290 ns
-     - 245.9 to 253.7 ns
-     - 273.1 to 281.9 ns
-     - 221.2 to 228.2 ns
+     - 244.2 to 251.1 ns
+     - 270.8 to 278.9 ns
+     - 219.5 to 225.0 ns
      - extracted
    * - Td move for a 100 mV step, 10 MHz
      - 3 % (1 % goal)
      - 1.16 %
-     - 1.59 %
-     - 2.05 %
+     - 1.24 %
+     - 2.08 %
      - extracted
    * - Td move for a 100 mV step, 5 MHz
      - 3 % (1 % goal)
-     - 0.82 %
+     - 0.83 %
+     - 1.12 %
      - 1.31 %
-     - 1.30 %
      - extracted
    * - Bit errors, demod (20 bits, clean supply)
      - 0
@@ -243,15 +243,15 @@ estimated wire loads, and "model" means the real-number model of section
      - model
    * - Power, 10 MHz range at 5 Mbps
      - 150 uW at tt
-     - 88.8 uW
+     - 103.9 uW
      -
      -
      - extracted
    * - Model Td against transistors
      - 4 %
-     - 0.060 %
-     - 0.074 %
-     - 0.066 %
+     - 0.059 %
+     - 0.070 %
+     - 0.058 %
      - model and extracted
 
 The long model records come from ``make model-ber`` (section 10.2). The
@@ -267,24 +267,24 @@ table below gives the margin of each row at its worst end.
      - High end
      - High end at 726343e
    * - Td, 10 MHz range
-     - 8.1 ns above 105 ns (fast)
+     - 6.8 ns above 105 ns (fast)
      - 8.8 ns
-     - 3.7 ns below 145 ns (slow)
+     - 6.4 ns below 145 ns (slow)
      - 3.1 ns
    * - Td, 5 MHz range
-     - 11.2 ns above 210 ns (fast)
+     - 9.5 ns above 210 ns (fast)
      - 2.5 ns
-     - 8.1 ns below 290 ns (slow)
+     - 11.1 ns below 290 ns (slow)
      - 23.2 ns
    * - Td move for a step
      -
      -
-     - 0.95 % below 3 % (10 MHz, fast)
+     - 0.92 % below 3 % (10 MHz, fast)
      - 0.89 % below 3 % (10 MHz, fast)
    * - Power
      -
      -
-     - 61.2 uW below 150 uW
+     - 46.1 uW below 150 uW
      - 65.8 uW below 150 uW
    * - Model Td against transistors
      -
@@ -292,12 +292,14 @@ table below gives the margin of each row at its worst end.
      - 3.93 % below 4 % (slow)
      - 3.93 % below 4 % (slow)
 
-The range delay in the comparator lifts Td5 by about 15 ns at every corner,
-which gives the 5 MHz row room at both ends. Td10 misses the aim of 5 ns
-at its slow end, and its fast end and Td5's slow end are narrower than
-before. The delay element's 5 MHz ramp row at fast keeps the arrays from
-shrinking further, and the MIM's 10 % alone spans 23 ns of Td10's 40 ns
-window (failure note 7.10, pending list).
+The range delay in the comparator lifts Td5 by 11 to 17 ns, and the
+comparator's six tail units with its 10u/0.5u pair trip about 3 ns sooner
+than the three units with a 5u/1u pair did, which centres Td10 between
+its ends. Every end of both rows now lies at least 6.3 ns inside, against
+2.5 ns at 726343e. Td10's fast end and Td5's slow end are narrower than
+at 726343e: with C2 equal to C1, keeping all four ends as wide as then
+would have left the thinnest end at 2.5 ns (failure notes 7.10 and 7.14,
+pending list). The comparator's tail costs 15 uW of the power row.
 
 The 1 % goal for the supply step is missed at every corner on the 10 MHz
 range and at slow and fast on the 5 MHz range. Its cause is the kit's
@@ -337,30 +339,31 @@ at 5 ns or more.
      - slow
      - fast
    * - demod, misaligned start, clean supply
-     - 23.0 ns
-     - 10.0 ns
-     - 14.5 ns
+     - 24.2 ns
+     - 12.5 ns
+     - 13.0 ns
    * - ber5m, 5 Mbps with ripple
-     - 21.5 ns
-     - 8.9 ns
-     - 13.3 ns
-   * - ber2m5, 2.5 Mbps with ripple
-     - 48.6 ns
-     - 21.4 ns
      - 23.1 ns
+     - 11.2 ns
+     - 11.4 ns
+   * - ber2m5, 2.5 Mbps with ripple
+     - 46.7 ns
+     - 24.1 ns
+     - 21.0 ns
 
-ber2m5's margin at slow fell from 35.8 ns to 21.4 ns, because the range
-delay lengthens Td5 by about 15 ns and the sampling edge moves towards the
-next ``ckin`` edge. It stays well above the 5 ns of its own row.
+The faster comparator shortened Td10 at slow by about 2.7 ns, which
+raised the least margins at slow (ber5m from 8.9 to 11.2 ns); at fast
+they fell by 1.5 to 2.1 ns, because Td moves towards the preceding
+``ckin`` edge there. ber2m5's margin at slow (35.8 ns before the range
+delay, 21.4 ns with it at 77529f8) is 24.1 ns. Every margin stays well
+above the 5 ns of its own row.
 
 In demod the carrier enters on a negative half-wave 50 ns before a mid-bit
 edge of six idle 0-bits, so the monoflop fires on mid-bit edges until the
 preamble realigns it. The first preamble 1-bit got no clock at every corner.
 
-The plot gives the nominal figures of the CI run (``tclsh tools/plots.tcl
--no-mismatch``). It leaves out the mismatch samples of section 8, because
-six ber2m5 samples stopped before their margin was read, and the plot needs
-all ten at each corner.
+The plot gives the nominal figures of the CI run and the ten mismatch
+samples of each corner from section 8 (``tclsh tools/plots.tcl``).
 
 .. image:: sampling_margin.png
    :width: 600
@@ -446,10 +449,10 @@ release (``make test``).
      - Area
      - Own sign-off
    * - fskd_delay
-     - 16888 um2
+     - 16913 um2
      - ``signoff run signoff/fskd_delay.toml``, SIGNOFF PASS
    * - fskd_comp
-     - 1752 um2
+     - 2272 um2
      - ``signoff run signoff/fskd_comp.toml``, SIGNOFF PASS
    * - fskd_bias
      - 1055 um2
@@ -507,14 +510,14 @@ bench, 20 fF of route and a comparator input on the ramp).
      - fast
    * - 10 MHz range
      - 97 to 135 ns
-     - 116.4 ns
-     - 127.4 ns
-     - 105.1 ns
+     - 116.9 ns
+     - 128.0 ns
+     - 105.6 ns
    * - 5 MHz range
      - 202 to 280 ns
-     - 225.1 ns
-     - 246.9 ns
-     - 202.7 ns
+     - 226.2 ns
+     - 248.1 ns
+     - 203.6 ns
 
 6.2 Comparator
 --------------
@@ -833,7 +836,8 @@ and ``make test`` prints it.
      - the input-range and ripple sweeps to failure are not built
 
 Two figures miss a goal that gates nothing. The 1 % stretch goal of the
-supply step is missed at slow and fast (failure notes 2.12, 7.8 and 7.9),
+supply step is missed at every corner on the 10 MHz range and at slow
+and fast on the 5 MHz range (failure notes 2.12, 7.8 and 7.9),
 and the limiter's offset is about 5.5 mV at 3 sigma against the 3 mV of
 the edge budget (failure note 3.7), while every duty and margin row holds
 with it. The noise estimates are in section 11.
@@ -902,7 +906,7 @@ delay, so no stage of Td lies outside the block runs.
 
 The model's Td at tt is 124.80 ns on the 10 MHz range and 247.97 ns on the
 5 MHz range, against 124.86 ns and 248.12 ns on transistors, an error of
-0.059 % against the 4 % limit (same run). ``make test`` in the CI run at 77529f8 gave
+0.059 % against the 4 % limit (same run). ``make test`` in the CI run at 4e0913f gave
 the errors listed below.
 
 .. list-table::
@@ -916,27 +920,27 @@ the errors listed below.
      - Td5 transistors, ns
      - error, %
    * - tt
-     - 126.57
-     - 126.65
-     - 249.99
-     - 250.14
-     - 0.060
+     - 124.80
+     - 124.86
+     - 247.97
+     - 248.12
+     - 0.059
    * - slow
-     - 139.31
-     - 139.37
-     - 277.75
-     - 277.96
-     - 0.074
+     - 136.90
+     - 136.94
+     - 275.16
+     - 275.36
+     - 0.070
    * - fast
-     - 114.97
-     - 115.05
-     - 224.81
-     - 224.87
-     - 0.066
+     - 113.29
+     - 113.36
+     - 222.56
+     - 222.63
+     - 0.058
 
 The planted fault of a reset switch drawn with a 16 um channel (its block
 runs start from empty capacitors) moved the error to 6.88 % at tt in a run
-made here on the sources of 343834b, and the CI run at 77529f8 caught it
+made here on the sources of 343834b, and the CI run at 4e0913f caught it
 again through model_td.
 
 10.2 Long record
@@ -951,11 +955,10 @@ the limiter's input noise (the larger of its 5 and 10 MHz figures) divided
 by the carrier's slope at the crossing, and each Td by the comparator's and
 the mirror's jitter added in rms. The model's parameters come from the
 model bench at the corner's supply and at vdd + vstep, both run by the
-target. The run below was made on this release with the 80 um XRC (model,
-with its block runs on the extracted delay element, comparator and bias and
-the other blocks' schematics). Its jitter terms come from a ``make noise``
-run made earlier the same day with the 116 um XRC of failure note 7.9,
-whose comparator and mirror jitter lie within 3 % of those of section 11.
+target. The run below was made at 4b2bdff (model, with its block runs on
+the extracted delay element, comparator and bias and the other blocks'
+schematics), with the jitter terms of the ``make noise`` run of section 11
+that the target made first.
 
 .. list-table:: Supply and noise terms of the model
    :header-rows: 1
@@ -970,39 +973,39 @@ whose comparator and mirror jitter lie within 3 % of those of section 11.
      - -2.47, -3.53
      - -0.68, -1.26
    * - K_IRAMP, 1/V
-     - 0.0057
-     - 0.0085
-     - 0.0078
+     - 0.0054
+     - 0.0058
+     - 0.0074
    * - K_FIX, ns/V
-     - 0.25
-     - -13.74
-     - 1.43
+     - 0.26
+     - -8.84
+     - 1.38
    * - K_IDYN, 1/V
      - 0.086
-     - 0.057
-     - 0.153
+     - 0.060
+     - 0.156
    * - TAU_GATE, ns
-     - 418
-     - 6848
-     - 194
+     - 399
+     - 1082
+     - 187
    * - Q_JUMP, fC/V
-     - 18.8
-     - 17.1
-     - 40.8
+     - 18.6
+     - 16.6
+     - 40.1
    * - limiter input noise, uV rms
      - 156.5
      - 146.0
      - 183.4
    * - Td jitter, 10 / 5 MHz range, ps rms
-     - 95.9 / 159.6
-     - 101.5 / 170.9
-     - 90.9 / 148.7
+     - 92.4 / 152.5
+     - 98.9 / 165.4
+     - 84.9 / 136.9
 
-TAU_GATE is poorly set by reads that end 200 ns after the step. At slow
-the three reads lie almost on a straight line, so the fit gives 6.8 us. A
+TAU_GATE is poorly set by reads that end 200 ns after the step, and at
+slow the fit gives 1.08 us (6.8 us at 77529f8). A
 longer TAU_GATE keeps the excess current of a ripple edge for more bits.
 The supply terms were checked against the transistors in the same run.
-At vdd + vstep the model's Td is within 0.22 %, 0.35 % and 0.13 % of the td
+At vdd + vstep the model's Td is within 0.20 %, 0.33 % and 0.12 % of the td
 deck at tt, slow and fast. On the tdstep bench's steps the model gives the
 moves below, against the ``tdstep`` rows of section 4 (extracted).
 
@@ -1015,17 +1018,17 @@ moves below, against the ``tdstep`` rows of section 4 (extracted).
      - slow
      - fast
    * - 10 MHz, model / extracted
-     - 1.03 / 1.16 %
-     - 1.83 / 1.59 %
-     - 1.98 / 2.05 %
+     - 1.05 / 1.16 %
+     - 1.48 / 1.24 %
+     - 2.02 / 2.08 %
    * - 5 MHz, model / extracted
-     - 0.87 / 0.82 %
-     - 1.26 / 1.31 %
-     - 1.29 / 1.30 %
+     - 0.88 / 0.83 %
+     - 1.07 / 1.12 %
+     - 1.30 / 1.31 %
 
 The model was also run on the benches' own 64-bit PRBS-7 records with the
-ripple and without noise. Its sampling margin is from 0.7 ns below to
-0.8 ns above that of the transistors (section 4), with no bit error.
+ripple and without noise. Its sampling margin is from 0.8 ns below to
+1.3 ns above that of the transistors (section 4), with no bit error.
 
 .. list-table:: Long records of the model, 10220 bits each
    :header-rows: 1
@@ -1039,45 +1042,45 @@ ripple and without noise. Its sampling margin is from 0.7 ns below to
      - 64-bit margin, extracted
    * - tt, 5 Mbps
      - 0
-     - 21.57 ns
-     - 25.11 ns
-     - 21.80 ns
-     - 21.52 ns
+     - 23.34 ns
+     - 25.03 ns
+     - 23.57 ns
+     - 23.05 ns
    * - slow, 5 Mbps
      - 0
-     - 8.92 ns
+     - 11.33 ns
      - 25.14 ns
-     - 9.16 ns
-     - 8.94 ns
+     - 11.49 ns
+     - 11.24 ns
    * - fast, 5 Mbps
      - 0
-     - 13.35 ns
-     - 15.51 ns
-     - 13.55 ns
-     - 13.25 ns
+     - 11.68 ns
+     - 13.83 ns
+     - 11.86 ns
+     - 11.44 ns
    * - tt, 2.5 Mbps
      - 0
-     - 48.03 ns
-     - 50.20 ns
-     - 48.53 ns
-     - 48.63 ns
+     - 47.41 ns
+     - 48.79 ns
+     - 47.92 ns
+     - 46.65 ns
    * - slow, 2.5 Mbps
      - 0
-     - 20.21 ns
+     - 22.78 ns
      - 50.27 ns
-     - 20.74 ns
-     - 21.40 ns
+     - 23.26 ns
+     - 24.08 ns
    * - fast, 2.5 Mbps
      - 0
-     - 23.39 ns
-     - 25.59 ns
-     - 23.81 ns
-     - 23.05 ns
+     - 21.16 ns
+     - 23.34 ns
+     - 21.55 ns
+     - 20.98 ns
 
 Every bit of every record was received. The least margin of the long
 records is 0.2 to 0.5 ns below that of the quiet 64-bit records, which
-have no noise and meet the ripple at fewer phases. The least margin is a
-0-bit at slow on the 5 Mbps range, as on the transistors. The model has no
+have no noise and meet the ripple at fewer phases. The least margin is at
+slow on the 5 Mbps range, as on the transistors. The model has no
 mismatch, so the mismatch samples of section 8 are not covered by these
 records. The plot gives the margin of every bit.
 

@@ -29,36 +29,37 @@ stimulation microsystems" (Journal of Zhejiang University SCIENCE A, 2006), Meth
 ## 1. Results
 
 The table gives the worst figure over the tt, slow and fast corners for every row of the specification. The
-figures come from `make test` (`signoff run signoff/fskd.toml`) in the clean-clone CI run at 77529f8. The delay
+figures come from `make test` (`signoff run signoff/fskd.toml`) in the clean-clone CI run at 4e0913f. The delay
 element, the comparator and the bias are drawn and simulated from their extractions, and the limiter, Schmitt
 trigger, monoflop and flip-flop from their schematics with estimated wire loads. Td comes from 30 fixed-seed
 mismatch samples a corner. doc/datasheet.rst has every corner, the crossings and the mismatch runs.
 
 | row                                       | limit              | worst over corners | bench, kind                      |
 |-------------------------------------------|--------------------|--------------------|----------------------------------|
-| Td, 10 MHz range                          | 105 to 145 ns      | 113.1 to 141.3 ns  | td, three blocks extracted       |
-| Td, 5 MHz range                           | 210 to 290 ns      | 221.2 to 281.9 ns  | td, three blocks extracted       |
-| Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 2.05 % (fast)      | tdstep, three blocks extracted   |
-| Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 1.31 % (slow)      | tdstep, three blocks extracted   |
+| Td, 10 MHz range                          | 105 to 145 ns      | 111.8 to 138.6 ns  | td, three blocks extracted       |
+| Td, 5 MHz range                           | 210 to 290 ns      | 219.5 to 278.9 ns  | td, three blocks extracted       |
+| Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 2.08 % (fast)      | tdstep, three blocks extracted   |
+| Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 1.31 % (fast)      | tdstep, three blocks extracted   |
 | bit errors, 20 bits at 5 Mbps             | 0                  | 0                  | demod, three blocks extracted    |
-| bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0, least margin 8.94 ns (slow) | ber5m, three blocks extracted |
-| bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0, least margin 21.40 ns (slow) | ber2m5, three blocks extracted |
-| power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 88.8 µW (tt)       | power, three blocks extracted    |
-| model Td against transistors              | 4 %                | 0.074 % (slow)     | model, three blocks extracted    |
-| bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 8.92 ns (slow, 5 Mbps) | make model-ber, model |
+| bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0, least margin 11.24 ns (slow) | ber5m, three blocks extracted |
+| bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0, least margin 20.98 ns (fast) | ber2m5, three blocks extracted |
+| power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 103.9 µW (tt)      | power, three blocks extracted    |
+| model Td against transistors              | 4 %                | 0.070 % (slow)     | model, three blocks extracted    |
+| bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 11.33 ns (slow, 5 Mbps) | make model-ber, model |
 | logic bench, reset test, flow slack       | 0 failures, 0 ns   | 0, 0, 0.158 ns     | logic, flow                      |
 
 The margins of the Td rows at their ends are given below with those of the release before (726343e).
 
 | row              | low end (fast)          | high end (slow)          |
 |------------------|-------------------------|--------------------------|
-| Td, 10 MHz range | 8.1 ns (was 8.8 ns)     | 3.7 ns (was 3.1 ns)      |
-| Td, 5 MHz range  | 11.2 ns (was 2.5 ns)    | 8.1 ns (was 23.2 ns)     |
+| Td, 10 MHz range | 6.8 ns (was 8.8 ns)     | 6.4 ns (was 3.1 ns)      |
+| Td, 5 MHz range  | 9.5 ns (was 2.5 ns)     | 11.1 ns (was 23.2 ns)    |
 
-A range delay of about 15 ns inside the comparator on the 5 MHz range gives Td5 room at both ends. Td10's slow end
-misses the aim of 5 ns, and two ends are narrower than before, because the delay element's own 5 MHz ramp row at
-fast stops the arrays from shrinking further and the extracted comparator widened Td10's spread (pending list,
-doc/failures.rst note 7.10). The 1 % goal for the supply step is missed (2.05 % at fast). Its cause is the kit's
+A range delay of 11 to 17 ns inside the comparator on the 5 MHz range gives Td5 room at both ends, and the
+comparator's six tail units and wide, short input pair trip about 3 ns sooner at every corner, which centres Td10:
+every end of both rows lies at least 6.3 ns inside (2.5 ns before). Td10's fast end and Td5's slow end are narrower
+than before; with C2 equal to C1, keeping all four ends as wide as before would have left the thinnest end at 2.5 ns
+(pending list, doc/failures.rst notes 7.10 and 7.14). The 1 % goal for the supply step is missed (2.08 % at fast). Its cause is the kit's
 PMOS model, which gives the narrower mirror halves of the common-centroid row a lower threshold, so the mirror
 loses its drop; a longer cascode-gate resistor cut the move to 1.09 % at fast but put the ramp's step response
 outside the model's fit, and it was taken back (notes 2.12, 7.8 and 7.9). The long model records carry the
@@ -137,6 +138,7 @@ recorded below.
 | `.ci/run` on a clean clone at 89baeab, 4u/1.6u comparator mirror, empty pending list, both configurations SIGNOFF PASS | 8 cores, a 3-core mismatch run beside it | 1301 s (22 min) |
 | `.ci/run` on a clean clone at dc8ca7d, comparator and bias drawn, all four configurations SIGNOFF PASS | 8 cores, alone | 1580 s (26 min) |
 | `.ci/run` on a clean clone at 77529f8, start-up device in the bias, all four configurations SIGNOFF PASS | 8 cores, alone | 1559 s (26 min) |
+| `.ci/run` on a clean clone at 4e0913f, comparator with six tail units and a 10u/0.5u pair, all four configurations SIGNOFF PASS | 8 cores, alone | 1595 s (27 min) |
 
 The first two runs were of the first cut with every block on its schematic. The third adds the layout, its DRC,
 LVS and extracted benches, the duty rows with 30 samples at each corner and two planted faults. It ended with
@@ -148,9 +150,10 @@ the datasheet gives. The commit after it changes only the datasheet, the README 
 drawn comparator and bias with their own configurations, the range delay and the comparator's bench tests, with
 ber5m, demod and power at a 0.2 ns largest time step (ber2m5 stays at 0.1 ns, doc/failures.rst note 7.11): 79 own
 tests passed, and fskd_delay, fskd_comp, fskd_bias and fskd ended with SIGNOFF PASS while the pending list names
-the open items. The seventh adds the bias's start-up device, with the same counts and verdicts, and its figures are
-those that this README and the datasheet give. The commit after it changes only the datasheet, the README and two
-plots.
+the open items. The seventh adds the bias's start-up device, with the same counts and verdicts. The eighth has the
+comparator with six tail units and a 10u/0.5u pair and the arrays at 12.06 um units, with the same counts and
+verdicts, and its figures are those that this README and the datasheet give. The commit after it changes only the
+datasheet, the README and two plots.
 
 ## 5. Files
 
