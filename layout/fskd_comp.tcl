@@ -80,12 +80,8 @@ set t_inp       [expr {$pair_top + 1.05}]
 set t_inn       [expr {$pair_top + 1.9}]
 
 # vdd row and the NMOS beneath it
-set x(XMTa)   22.6
-set x(XMTb)   26.0
-set x(XMTc)   29.4
-set x(XMTd)   32.8
-set x(XMTe)   36.2
-set x(XMTf)   39.6
+set tails {XMTa XMTb XMTc XMTd XMTe XMTf}
+foreach name $tails pos {22.6 26.0 29.4 32.8 36.2 39.6} { set x($name) $pos }
 set x(XM6)    43.0
 set x(XMD2)   45.3
 set x(XMD1)   47.3
@@ -260,7 +256,7 @@ vwire m3 $xm(1) $mirror_gate $t_o1n 0.3
 # ------------------------------------------------------------------
 set unit_sd [sd $unit_l]
 set switch_sd [sd $switch_l]
-foreach name {XMTa XMTb XMTc XMTd XMTe XMTf XMD1 XMY1} {
+foreach name [concat $tails XMD1 XMY1] {
     place_p $cell_unit $name $x($name) $p_bottom $unit_w
 }
 place_p $cell_xm6 XM6 $x(XM6) $p_bottom $xm6_w
@@ -275,25 +271,25 @@ rect nwell $vdd_well_left [expr {$p_bottom - 0.31}] $vdd_well_right [expr {$p_ti
 tie_strip n $p_tie [expr {$vdd_well_left + 0.6}] [expr {$vdd_well_right - 0.6}]
 
 # sources on vdd
-foreach {name l w} [list XMTa $unit_l $unit_w XMTb $unit_l $unit_w XMTc $unit_l $unit_w \
-        XMTd $unit_l $unit_w XMTe $unit_l $unit_w XMTf $unit_l $unit_w \
-        XM6 $unit_l $xm6_w XMD1 $unit_l $unit_w XMY1 $unit_l $unit_w \
-        XMP7 $switch_l $nor_w XMRP $switch_l $switch_w] {
+set vdd_sources {}
+foreach name [concat $tails XMD1 XMY1] { lappend vdd_sources $name $unit_l $unit_w }
+lappend vdd_sources XM6 $unit_l $xm6_w XMP7 $switch_l $nor_w XMRP $switch_l $switch_w
+foreach {name l w} $vdd_sources {
     source_to_tie $x($name) $l [expr {$p_bottom + $w - 0.1}] $p_tie
 }
 
 # bias gates on vbp
-foreach name {XMTa XMTb XMTc XMTd XMTe XMTf XM6 XMD1 XMY1} {
+foreach name [concat $tails XM6 XMD1 XMY1] {
     gate_stub $x($name) $p_bottom $t_vbp
     track_via $x($name) $t_vbp
 }
 hwire m3 $t_vbp $x(XMTa) $x(XMY1) 0.3
 
 # tail unit drains
-foreach name {XMTa XMTb XMTc XMTd XMTe XMTf} {
+foreach name $tails {
     track_via [drain_lane $x($name) $unit_l $unit_w $p_bottom $t_tail] $t_tail
 }
-hwire m3 $t_tail [expr {$xp(0) + $pair_sd}] [expr {$x(XMTf) - $unit_sd - 0.35}] 0.3
+hwire m3 $t_tail [expr {$xp(0) + $pair_sd}] [expr {$x([lindex $tails end]) - $unit_sd - 0.35}] 0.3
 
 # series nodes dsrc, pu and ysrc
 set jumper_y [expr {$p_bottom + 0.5}]
