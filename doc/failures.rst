@@ -494,3 +494,12 @@ its fix. Figures are from schematic runs at the corner named.
    together would need no range delay and Td10's spread over corners and
    samples (26.9 ns, of which the MIM's 10 % takes about 22 ns) cut by
    about 2 ns. The aim was taken.
+
+7.15 Short pair gates against the Metal2 rules
+   Redrawn with the 10u/0.5u pair, fskd_comp failed DRC on four gate
+   contacts of the pair row: the generator's Metal2 pad on a 0.5 um gate
+   is below the 0.144 um2 area of M2.d on the dummies and on XM2, which
+   have no strap of their own there. A 0.48 um Metal2 square on each left
+   notches under 0.21 um (M2.b) beside the generator's pad. A 0.3 um
+   Metal2 stub running 0.3 um up from each such contact, as wide as the
+   strap of XM1's gates, clears both.
