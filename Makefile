@@ -115,11 +115,42 @@ mismatch:
 	    tail -n 3 build/mismatch/$$bench.$$corner.log; done; done
 
 # ------------------------------------------------------------------
+# Carrier peak and supply ripple to failure
+# ------------------------------------------------------------------
+# Every run is kept, failures too, and tools/sweep.tcl reads the range
+# from 100 mV to the first failure on each side. The ripple stays inside
+# 1.08 to 1.32 V: up from 1.2 V at tt, up from 1.08 V at slow, down from
+# 1.32 V at fast.
+SWEEPS        := sweeps/fskd_sweeps.toml
+SWEEP_BENCHES := sweep5m sweep2m5
+SWEEP_CORNERS := tt slow fast
+PEAKS         := 0.01,0.02,0.035,0.05,0.07,0.1,0.2,0.4,0.8
+RIPPLE_tt     := 0.06,0.1,0.12
+RIPPLE_slow   := 0.06,0.1,0.12,0.16,0.2,0.24
+RIPPLE_fast   := -0.06,-0.1,-0.12,-0.16,-0.2,-0.24
+
+.PHONY: sweep-carrier sweep-ripple
+
+sweep-carrier: $(foreach b,$(SWEEP_BENCHES),$(foreach c,$(SWEEP_CORNERS),build/sweep/carrier.$(b).$(c).log))
+	tclsh tools/sweep.tcl -kind carrier $^ | tee build/sweep/carrier.txt
+
+sweep-ripple: $(foreach b,$(SWEEP_BENCHES),$(foreach c,$(SWEEP_CORNERS),build/sweep/ripple.$(b).$(c).log))
+	tclsh tools/sweep.tcl -kind ripple $^ | tee build/sweep/ripple.txt
+
+build/sweep/carrier.%.log: FORCE
+	@mkdir -p $(@D); $(SIGNOFF) sim $(SWEEPS) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --at peak=$(PEAKS) \
+	    $(JOBS_OPTION) --out build/sweep/carrier.$* > $@ 2>&1; echo "exit $$?" >> $@
+
+build/sweep/ripple.%.log: FORCE
+	@mkdir -p $(@D); $(SIGNOFF) sim $(SWEEPS) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --at peak=0.1 \
+	    --at vstep=$(RIPPLE_$(patsubst .%,%,$(suffix $*))) $(JOBS_OPTION) --out build/sweep/ripple.$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# ------------------------------------------------------------------
 # Drawn blocks and the own rule measure
 # ------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := fskd_delay fskd_comp fskd_bias
-RESISTIVE := fskd_delay fskd_bias
+DRAWN   := fskd_delay fskd_comp fskd_bias fskd_schmitt fskd_limiter
+RESISTIVE := fskd_delay fskd_bias fskd_limiter
 
 .PHONY: layout rules
 

@@ -21,12 +21,14 @@ rsource   carrier  rf_in  1k
 * ------------------------------------------------------------------
 * Demodulator
 * ------------------------------------------------------------------
-xdut      vdd 0 rf_in iref vref range_5m clk data  fskd_top
+xdut      vdd 0 rf_in iref vref range_5m clk data cd  fskd_top
 
 * ------------------------------------------------------------------
 * Output loads on the stimulator's supply
 * ------------------------------------------------------------------
 xloadclk  clkout  clk  vload 0  sg13g2_buf_1
 xloaddata dataout data vload 0  sg13g2_buf_1
+xloadcd   cdout   cd   vload 0  sg13g2_buf_1
 xcclk     clk  0  cparasitic c=20f
 xcdata    data 0  cparasitic c=20f
+xccd      cd   0  cparasitic c=20f

@@ -18,7 +18,7 @@ rvref     vrefsrc  vref  10k
 xbias     vdd 0 ibias vbn vbp                 fskd_bias
 xdelay    vdd 0 iref ibias rst range_5m ramp  fskd_delay
 xcomp     vdd 0 ramp vref vbn vbp range_5m trip fskd_comp
-xmonoflop vdd 0 ckin trip clk rst             fskd_monoflop
+xmonoflop vdd 0 ckin trip vdd clk rst         fskd_monoflop
 xdff      vdd 0 ckin clk data                 fskd_dff
 
 * ------------------------------------------------------------------

@@ -42,7 +42,7 @@ XDTR   trip    tr_src  vddb  0  sg13g2_inv_1
 * ------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------
-XMONO  vddc 0 ckin trip clk rst  fskd_monoflop
+XMONO  vddc 0 ckin trip vddc clk rst  fskd_monoflop
 XDFF   vddc 0 ckin clk data      fskd_dff
 
 * ------------------------------------------------------------------

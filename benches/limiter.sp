@@ -19,7 +19,7 @@ Rs     src    rf_in  1k
 * ------------------------------------------------------------------
 * Limiter, Schmitt trigger and loads
 * ------------------------------------------------------------------
-Xlim   vdut 0 rf_in vbn lim  fskd_limiter
+Xlim   vdut 0 rf_in vbn lim o2p o2n vcm  fskd_limiter
 Xsch   vdut 0 lim ckin       fskd_schmitt
 
 XCWL   lim    0 cparasitic c=5f

@@ -27,7 +27,7 @@ vck       ckin     0  dc 0
 xbias     vdd 0 ibias vbn vbp                 fskd_bias
 xdelay    vdd 0 iref ibias rst range_5m ramp  fskd_delay
 xcomp     vdd 0 ramp vref vbn vbp range_5m trip fskd_comp
-xmonoflop vdd 0 ckin trip clk rstspare        fskd_monoflop
+xmonoflop vdd 0 ckin trip vdd clk rstspare    fskd_monoflop
 
 xwramp    ramp  0 cparasitic c=20f
 xwvbn     vbn   0 cparasitic c=20f

@@ -18,7 +18,7 @@ Rs     src    rf_in  1k
 * ------------------------------------------------------------------
 * Limiter, Schmitt trigger and loads
 * ------------------------------------------------------------------
-Xlim   vdd 0 rf_in vbn lim  fskd_limiter
+Xlim   vdd 0 rf_in vbn lim o2p o2n vcm  fskd_limiter
 Xsch   vdd 0 lim ckin       fskd_schmitt
 
 XCWL   lim    0 cparasitic c=5f
@@ -65,20 +65,19 @@ let jitter10 = vn10/(2*pi*10e6*0.1)
 * Share of the rhigh bias resistors
 * ------------------------------------------------------------------
 * The OSDI device totals of this summary are wrong in ngspice 45, so
-* each resistor is summed from its own sources.
+* each resistor is summed from its own sources. The names are the
+* sixteen segments of XRBP and XRBN as Magic numbers them in the
+* extracted limiter. A segment that is renamed leaves an unknown vector,
+* which stops the run rather than dropping its noise.
 let rhigh = 0
-let rhigh = rhigh + "onoise_total_n.xlim.xrbp.nr1_body 1/f noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbp.nr1_body thermal noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbp.nr1_end 1 parasitic shot noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbp.nr1_end 1 resistance thermal noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbp.nr1_end 2 parasitic shot noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbp.nr1_end 2 resistance thermal noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbn.nr1_body 1/f noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbn.nr1_body thermal noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbn.nr1_end 1 parasitic shot noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbn.nr1_end 1 resistance thermal noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbn.nr1_end 2 parasitic shot noise"^2
-let rhigh = rhigh + "onoise_total_n.xlim.xrbn.nr1_end 2 resistance thermal noise"^2
+foreach segment x8 x9 x14 x15 x17 x20 x21 x31 x43 x51 x52 x55 x56 x57 x63 x68
+  let rhigh = rhigh + "onoise_total_n.xlim.{$segment}.nr1_body 1/f noise"^2
+  let rhigh = rhigh + "onoise_total_n.xlim.{$segment}.nr1_body thermal noise"^2
+  let rhigh = rhigh + "onoise_total_n.xlim.{$segment}.nr1_end 1 parasitic shot noise"^2
+  let rhigh = rhigh + "onoise_total_n.xlim.{$segment}.nr1_end 1 resistance thermal noise"^2
+  let rhigh = rhigh + "onoise_total_n.xlim.{$segment}.nr1_end 2 parasitic shot noise"^2
+  let rhigh = rhigh + "onoise_total_n.xlim.{$segment}.nr1_end 2 resistance thermal noise"^2
+end
 let share = 100*rhigh/vnout^2
 let source = 100*onoise_total_rs^2/vnout^2
 

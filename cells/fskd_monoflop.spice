@@ -2,7 +2,7 @@
 * fskd_monoflop.spice  Edge-set SR latch for the bit clock
 * ------------------------------------------------------------------
 
-.subckt fskd_monoflop vdd vss ckin trip clk rst
+.subckt fskd_monoflop vdd vss ckin trip cd clk rst
 
 * ------------------------------------------------------------------
 * Input stages
@@ -23,16 +23,41 @@ XMDN2  ckd_n   ckd     vss  vss  sg13_lv_nmos w=0.3u  l=1u
 XMDP2  ckd_n   ckd     vdd  vdd  sg13_lv_pmos w=0.6u  l=1u
 
 * ------------------------------------------------------------------
+* Carrier gate
+* ------------------------------------------------------------------
+* cd is latched while ckin is low and held while it is high, so a cd edge
+* never lands inside a set pulse. The latch closes on ckin one inverter
+* ahead of ck, which starts the pulse.
+XMGP1  gp1     cd      vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMGP2  en_n    ckin    gp1  vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMGN1  en_n    ck_n    gn1  vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMGN2  gn1     cd      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMGN3  en      en_n    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMGP3  en      en_n    vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
+
+* keeper, on while ckin is high
+* Uneven keeper sizes steer the operating point to en high, so it never
+* starts on its metastable point. Every rising ckin edge follows a low
+* phase, which loads cd before the first set pulse.
+XMKP1  kp1     en      vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak: idle skew
+XMKP2  en_n    ck_n    kp1  vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMKN1  en_n    ckin    kn1  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ strong: idle skew
+XMKN2  kn1     en      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+* ------------------------------------------------------------------
 * Set pulse
 * ------------------------------------------------------------------
-* The pulse is gated by trip alone, never by the latch state, because that
-* would end it one gate delay into the set and leave clk a runt at 1.08 V.
+* The pulse is gated by trip and the held cd, never by the latch state,
+* because that would end it one gate delay into the set and leave clk a
+* runt at 1.08 V.
 XMSP1  set_n   ck      vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
 XMSP2  set_n   ckd_n   vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
 XMSP3  set_n   trip_n  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMSP4  set_n   en      vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
 XMSN1  set_n   ck      s1   vss  sg13_lv_nmos w=0.6u  l=0.13u
 XMSN2  s1      ckd_n   s2   vss  sg13_lv_nmos w=0.6u  l=0.13u
-XMSN3  s2      trip_n  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMSN3  s2      trip_n  s3   vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMSN4  s3      en      vss  vss  sg13_lv_nmos w=1.2u  l=0.13u  $ wide: keeps the set edge of the three-stack
 
 * ------------------------------------------------------------------
 * NAND latch
@@ -72,5 +97,7 @@ XCW6   q_n     vss  cparasitic c=2f
 XCW7   trip_n  vss  cparasitic c=3f
 XCW8   clk_n   vss  cparasitic c=1f
 XCW9   rst_n   vss  cparasitic c=1f
+XCW10  en_n    vss  cparasitic c=1f
+XCW11  en      vss  cparasitic c=1f
 
 .ends fskd_monoflop

@@ -19,6 +19,4 @@ XMP3  vss   sch   phigh vdd sg13_lv_pmos w=1u   l=0.25u   $ lower threshold
 XMN4  out   sch   vss   vss sg13_lv_nmos w=1u   l=0.13u   $ drives two inverter inputs and 10 fF
 XMP4  out   sch   vdd   vdd sg13_lv_pmos w=2u   l=0.13u
 
-XCW1  sch   vss cparasitic c=2f
-
 .ends fskd_schmitt

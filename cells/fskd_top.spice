@@ -3,13 +3,18 @@
 * ------------------------------------------------------------------
 * Not a listed cell: benches include it, so each block keeps its own view.
 
-.subckt fskd_top vdd vss rf_in iref vref range_5m clk data
+.subckt fskd_top vdd vss rf_in iref vref range_5m clk data cd
 
 * ------------------------------------------------------------------
 * Clock regenerator
 * ------------------------------------------------------------------
-xlimiter  vdd vss rf_in vbn lim                 fskd_limiter
+xlimiter  vdd vss rf_in vbn lim o2p o2n vcm     fskd_limiter
 xschmitt  vdd vss lim ckin                      fskd_schmitt
+
+* ------------------------------------------------------------------
+* Carrier detect
+* ------------------------------------------------------------------
+xcd       vdd vss o2p o2n vbn cd                fskd_cd
 
 * ------------------------------------------------------------------
 * Monoflop timer
@@ -17,7 +22,7 @@ xschmitt  vdd vss lim ckin                      fskd_schmitt
 xbias     vdd vss ibias vbn vbp                 fskd_bias
 xdelay    vdd vss iref ibias rst range_5m ramp  fskd_delay
 xcomp     vdd vss ramp vref vbn vbp range_5m trip fskd_comp
-xmonoflop vdd vss ckin trip clk rst             fskd_monoflop
+xmonoflop vdd vss ckin trip cd clk rst          fskd_monoflop
 
 * ------------------------------------------------------------------
 * Data sampler
@@ -37,4 +42,7 @@ xwtrip    trip  vss cparasitic c=5f   $ 50 um
 xwrst     rst   vss cparasitic c=5f   $ 50 um
 xwclk     clk   vss cparasitic c=10f  $ 100 um, monoflop to flip-flop and pin
 xwdata    data  vss cparasitic c=5f   $ 50 um
+xwo2p     o2p   vss cparasitic c=5f   $ 50 um, limiter to carrier detect
+xwo2n     o2n   vss cparasitic c=5f   $ 50 um, equal to o2p
+xwcd      cd    vss cparasitic c=10f  $ 100 um, to monoflop and pin
 .ends fskd_top

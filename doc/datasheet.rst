@@ -30,10 +30,17 @@ inverse. The ramp and bias legs of the mirror take their gate through a
 filter of about 1 us, so that the charge drawn by the ``iref`` pin on a
 supply step reaches one ramp only in part.
 
-The delay element (fskd_delay), the comparator (fskd_comp) and the bias
-(fskd_bias) are drawn and simulated from their extraction. The limiter, the
-Schmitt trigger, the monoflop and the flip-flop are simulated from their
-schematics with estimated wire loads.
+A carrier detect (fskd_cd) takes the limiter's second-stage outputs through
+equal coupling caps into a pair of PMOS rectifiers, compares their summed
+current with a reference pair on the gates' common mode and drives ``cd``
+through a Schmitt trigger. While ``cd`` is low no set pulse reaches the
+monoflop's latch, so ``clk`` and ``data`` hold still without a carrier.
+
+The limiter (fskd_limiter), the Schmitt trigger (fskd_schmitt), the delay
+element (fskd_delay), the comparator (fskd_comp) and the bias (fskd_bias)
+are drawn and simulated from their extraction. The carrier detect, the
+monoflop and the flip-flop are simulated from their schematics with
+estimated wire loads.
 
 2. Pins
 =======
@@ -72,6 +79,9 @@ The pins of ``fskd_top`` are listed in subcircuit order.
    * - data
      - output
      - changes on the falling edge of clk, read on its next rising edge
+   * - cd
+     - output
+     - carrier detect, high while a carrier is present (section 3.4)
 
 3. Operation
 ============
@@ -125,7 +135,8 @@ are seen from either alignment. Every pattern ends with two more 1-bits,
 because ``data`` is read on the next rising edge of ``clk`` and the last
 bit would otherwise not be read. The carrier stays on until that read.
 With no carrier the limiter is a high-gain comparator at zero input, so
-``ckin`` is undefined then.
+``ckin`` is undefined then, and ``cd`` keeps ``clk`` and ``data`` still
+(section 3.4).
 
 3.3 Power-up
 ------------
@@ -163,6 +174,61 @@ A link must therefore wait about 7 us after the supply rises before its
 first frame. The margin is small just after the first good bit, because Td
 is still settling then.
 
+3.4 Carrier detect
+------------------
+
+``cd`` follows the carrier's amplitude, not its edges, because input noise
+makes edges. A carrier pulls one of the limiter's second-stage outputs
+below its rest on each half cycle, so the rectifiers' summed current rises
+with the amplitude, while the limiter's offset and the common mode of its
+outputs stay behind the coupling caps. ``cd`` rises within tens of
+nanoseconds of a carrier's start, inside the first half cycle at 10 MHz,
+and falls within a microsecond of its loss. It draws about 4 uA.
+
+The monoflop latches ``cd`` while ``ckin`` is low and holds it while
+``ckin`` is high, and the held value is a fourth input of the set gate, so
+``cd`` can neither start nor cut a set pulse. The word logic (fskd_sync)
+takes ``cd`` as an asynchronous clear beside ``rst_n``, because no clock
+runs while it is low: a carrier that fades inside a word drops ``locked``
+at once, no ``word_valid`` follows, and the next frame is searched afresh.
+The release of the clear comes at least one set-path delay before the
+first ``clk`` edge, and the flow times it as recovery (section 10.4).
+
+The threshold and delays below are the model's block runs (model/char_cd.sp
+in ``signoff sim signoff/fskd.toml model`` at e80d50a, limiter and Schmitt
+trigger extracted, carrier detect from its schematic). The threshold is the
+peak of a slowly growing 10 MHz carrier at which ``cd`` rises. It lies
+above the limiter's input noise (about 170 uV rms at fast, section 11) plus
+its offset (about 5.5 mV at 3 sigma).
+
+.. list-table:: Carrier detect (model block runs at e80d50a)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - tt
+     - slow
+     - fast
+   * - Threshold, carrier peak
+     - 14.6 mV
+     - 11.6 mV
+     - 22.6 mV
+   * - Rise after a 100 mV carrier starts
+     - 32.9 ns
+     - 31.3 ns
+     - 39.7 ns
+   * - Fall after the carrier ends
+     - 238 ns
+     - 754 ns
+     - 87 ns
+
+The rows of the carrier detect (section 4) judge the whole circuit: the
+rise, the worse of a start on a rising and on a falling half-wave, within
+150 ns, the fall within 2 us, ``cd`` up at least 5 ns ahead of the first
+rising ``ckin`` edge of a carrier that starts on a falling half-wave, and
+no ``clk`` pulse and no ``data`` change over 6 us of seeded input noise
+(170 uV, 510 uV and 2 mV rms, 2 us each) in 10 mismatch samples.
+
 4. Characteristics
 ==================
 
@@ -170,12 +236,14 @@ The table gives every row of the specification at each corner. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and MIM at wcs) and
 fast (ff, 1.32 V, 85 C, resistors and MIM at bcs). The figures come from
 ``make test`` (``signoff run signoff/fskd.toml``) in the clean-clone CI run
-at 4e0913f. Td comes from 30 fixed-seed mismatch samples at each corner, and
+at b258a36. Td comes from 30 fixed-seed mismatch samples at each corner, and
 its range over the samples is given. The last column gives what was
-simulated: "extracted" means the delay element, the comparator and the bias
-from their extractions with every other block from its schematic and
+simulated: "extracted" means the limiter, the Schmitt trigger, the delay
+element, the comparator and the bias from their extractions with the
+carrier detect, the monoflop and the flip-flop from their schematics and
 estimated wire loads, and "model" means the real-number model of section
-10.
+10. The long model records are those of 4e0913f and were not run again
+with the carrier detect.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -190,14 +258,14 @@ estimated wire loads, and "model" means the real-number model of section
    * - Td, 10 MHz range
      - 105 to 145 ns
      - 122.9 to 126.3 ns
-     - 134.7 to 138.6 ns
+     - 134.7 to 138.7 ns
      - 111.8 to 114.6 ns
      - extracted
    * - Td, 5 MHz range
      - 210 to 290 ns
      - 244.2 to 251.1 ns
      - 270.8 to 278.9 ns
-     - 219.5 to 225.0 ns
+     - 219.5 to 224.9 ns
      - extracted
    * - Td move for a 100 mV step, 10 MHz
      - 3 % (1 % goal)
@@ -243,7 +311,7 @@ estimated wire loads, and "model" means the real-number model of section
      - model
    * - Power, 10 MHz range at 5 Mbps
      - 150 uW at tt
-     - 103.9 uW
+     - 110.9 uW
      -
      -
      - extracted
@@ -251,8 +319,32 @@ estimated wire loads, and "model" means the real-number model of section
      - 4 %
      - 0.059 %
      - 0.070 %
-     - 0.058 %
+     - 0.059 %
      - model and extracted
+   * - cd rise after a 100 mV carrier starts
+     - 150 ns
+     - 33.4 ns
+     - 31.5 ns
+     - 41.1 ns
+     - extracted
+   * - cd fall after the carrier ends
+     - 2 us
+     - 183 ns
+     - 549 ns
+     - 85 ns
+     - extracted
+   * - cd ahead of the first ckin edge
+     - at least 5 ns
+     - 26.7 ns
+     - 30.8 ns
+     - 18.1 ns
+     - extracted
+   * - clk pulses and data changes on input noise alone, 10 samples
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
 
 The long model records come from ``make model-ber`` (section 10.2). The
 table below gives the margin of each row at its worst end.
@@ -269,7 +361,7 @@ table below gives the margin of each row at its worst end.
    * - Td, 10 MHz range
      - 6.8 ns above 105 ns (fast)
      - 8.8 ns
-     - 6.4 ns below 145 ns (slow)
+     - 6.3 ns below 145 ns (slow)
      - 3.1 ns
    * - Td, 5 MHz range
      - 9.5 ns above 210 ns (fast)
@@ -284,7 +376,7 @@ table below gives the margin of each row at its worst end.
    * - Power
      -
      -
-     - 46.1 uW below 150 uW
+     - 39.1 uW below 150 uW
      - 65.8 uW below 150 uW
    * - Model Td against transistors
      -
@@ -298,8 +390,9 @@ than the three units with a 5u/1u pair did, which centres Td10 between
 its ends. Every end of both rows now lies at least 6.3 ns inside, against
 2.5 ns at 726343e. Td10's fast end and Td5's slow end are narrower than
 at 726343e: with C2 equal to C1, keeping all four ends as wide as then
-would have left the thinnest end at 2.5 ns (failure notes 7.10 and 7.14,
-pending list). The comparator's tail costs 15 uW of the power row.
+would have left the thinnest end at 2.5 ns (failure notes 7.10, 7.14 and 7.16,
+pending list). The comparator's tail costs 15 uW of the power row, and the
+carrier detect with its gate and the drawn front end about 7 uW more.
 
 The 1 % goal for the supply step is missed at every corner on the 10 MHz
 range and at slow and fast on the 5 MHz range. Its cause is the kit's
@@ -425,19 +518,22 @@ the samples is given.
      - 100 %
      - 100 %
 
-The limiter's input-referred offset, taken from the duty spread over the
-samples, is about 1.8 mV (one sigma), or 5.4 to 5.6 mV at 3 sigma, against
-3 mV in the edge budget (failure note 3.7). The duty rows hold with it.
+The limiter's input-referred offset, taken from the spread of the 10 MHz
+duty over the 30 samples of the drawn limiter (CI run at b258a36, offset
+= 100 mV sin(pi (0.5 - duty))), is 1.77, 1.72 and 1.96 mV at one sigma at
+tt, slow and fast, or 5.2 to 5.9 mV at 3 sigma, against 3 mV in the edge
+budget (failure note 3.7). The duty rows hold with it.
 
 6. Layout of the drawn blocks
 =============================
 
-The delay element, the comparator and the bias are drawn by Magic scripts
-from the kit's device generators (``make layout``), with the drawing
-procedures that all three share in layout/draw.tcl. Each block has its own
+The limiter, the Schmitt trigger, the delay element, the comparator and
+the bias are drawn by Magic scripts from the kit's device generators
+(``make layout``), with the drawing procedures that all five share in
+layout/draw.tcl. Each block has its own
 configuration of kind analog, which holds it to the kit's DRC deck with no
 error, an LVS match and one row on the block alone at tt, slow and fast on
-its extraction. signoff/fskd.toml simulates all three from their
+its extraction. signoff/fskd.toml simulates all five from their
 extractions. The figures of this section come from the CI run of this
 release (``make test``).
 
@@ -457,6 +553,12 @@ release (``make test``).
    * - fskd_bias
      - 1055 um2
      - ``signoff run signoff/fskd_bias.toml``, SIGNOFF PASS
+   * - fskd_limiter
+     - 8253 um2
+     - ``signoff run signoff/fskd_limiter.toml``, SIGNOFF PASS
+   * - fskd_schmitt
+     - 73 um2
+     - ``signoff run signoff/fskd_schmitt.toml``, SIGNOFF PASS
 
 The project's own measure of two kit rules (``make rules``) gives at most
 3.5 um from an N+ area outside an NWell to a substrate tie in any block,
@@ -651,6 +753,110 @@ with the tail's drain held where it sits at tt in the whole circuit
      - 4.02 uA
      - 4.16 uA
 
+6.4 Limiter
+-----------
+
+The first pair and its replica copy XMRN stand in one common-centroid row
+of 4 um fingers with dummies (D A B R B A R R A B R B A D). Each later stage
+stands in the column of its PMOS loads, joined by one straight strap, and
+every complementary net mirrors its partner about the pair's axis with the
+same length and neighbours. o1p and o1n run on Metal3 over the pair's drain
+strips. The tail units stand in one row. The coupling caps, each four
+18 um MIM units, and the bias resistors, each eight 40 um rhigh segments,
+sit mirror-symmetric about the axis, so both inputs settle alike, and the
+rf_in strap is a short Metal5 tab at the block's edge. The schematic lists
+the same fingers, units and segments.
+
+.. image:: fskd_limiter_layout.png
+   :width: 600
+
+A first floorplan ran every stage net across the whole row and put 12 to
+19 fF on each stage node, which slowed the limiter by 3 ns and let the
+ripple move ``ckin`` edges by more than 0.5 ns (failure note 8.1). The
+wiring below is from Magic's extraction of the GDS at e80d50a.
+
+.. list-table:: Extracted wiring of the limiter (e80d50a)
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Node
+     - Wiring
+   * - o1p, o1n
+     - 8.0 fF each
+   * - o2p, o2n
+     - 4.7 fF each
+   * - o3p, o3n
+     - 4.5 fF each
+   * - mir
+     - 3.5 fF
+   * - lim
+     - 1.2 fF
+   * - vcm
+     - 20.3 fF
+
+rf_in carries 23.2 fF, mostly the bottom plates of XCIP, and inp and inn
+carry 25.1 and 24.7 fF (first floorplan, the cap and resistor placement is
+unchanged since). The block's own row is the delay from an rf_in crossing
+to the lim crossing with a 10 MHz carrier of 100 mV peak, the mean of both
+edges. Its bounds are the schematic's figure with room, because the plan
+gives the limiter's delay no budget of its own.
+
+.. list-table:: Limiter alone (extracted, CI run at b258a36)
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Figure
+     - Bound
+     - tt
+     - slow
+     - fast
+   * - rf_in crossing to lim crossing
+     - 5 to 10 ns
+     - 7.85 ns
+     - 8.66 ns
+     - 7.25 ns
+
+In the whole circuit the limiter's rows hold with it extracted: skew
+-0.04, -0.15 and 0.16 ns at tt, slow and fast, the ripple's edge move
+0.38, 0.49 and 0.24 ns against 0.5 ns, no extra edge, and the duty cycle
+of every carrier 48.0 to 51.2 % over 30 samples at each corner (same CI
+run). The ripple's edge move at slow keeps only 15 ps, and o1's and vcm's
+wiring set most of it (failure note 8.1). The duty spread over samples is
+the limiter's offset (section 5).
+
+6.5 Schmitt trigger
+-------------------
+
+The NMOS devices stand in a row below the PMOS devices, each NMOS and PMOS
+pair on one gate line, with the stack nodes on Metal2 and the output at the
+right edge. Its own rows give the two thresholds as shares of vdd, with the
+input ramped over 2 us and the output loaded as ``ckin`` is in fskd_top.
+The bounds keep at least 15 % of vdd of hysteresis, a third of which is
+four times the ripple's glitch on a settled ``lim``.
+
+.. list-table:: Schmitt trigger alone (extracted, CI run at b258a36)
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Figure
+     - Bound
+     - tt
+     - slow
+     - fast
+   * - Rising threshold, share of vdd
+     - 55 to 72 %
+     - 62.8 %
+     - 65.2 %
+     - 60.6 %
+   * - Falling threshold, share of vdd
+     - 27 to 40 %
+     - 34.1 %
+     - 32.9 %
+     - 35.2 %
+
+.. image:: fskd_schmitt_layout.png
+   :width: 300
+
 7. Crossings of the ranges
 ==========================
 
@@ -814,8 +1020,9 @@ before the comparator's tail was doubled), because Td10 at slow is about
 9. Open items of this release
 =============================
 
-Every row of the specification holds with the delay element, the
-comparator and the bias extracted. The pending list holds the items below,
+Every row of the specification holds with the limiter, the Schmitt
+trigger, the delay element, the comparator and the bias extracted. The
+pending list holds the items below,
 and ``make test`` prints it.
 
 .. list-table:: Pending list
@@ -829,11 +1036,12 @@ and ``make test`` prints it.
        fast (30 extracted samples), but Td10's fast end (6.8 ns) and Td5's
        slow end (11.1 ns) are narrower than at 726343e (8.8 and 23.2 ns);
        keeping all four as wide needs no range delay and about 2 ns less
-       Td10 spread (failure note 7.14)
-   * - DR-17, DR-19
-     - the carrier detect and its clear of the word logic are not built
+       Td10 spread; three recorded attempts did not reach it (failure
+       notes 7.10, 7.14 and 7.16)
    * - DR-21
-     - the input-range and ripple sweeps to failure are not built
+     - the input-range and ripple sweeps to failure are built (``make
+       sweep-carrier``, ``make sweep-ripple``), but only the ber5m carrier
+       sweep has run on the final circuit (section 12)
 
 Two figures miss a goal that gates nothing. The 1 % stretch goal of the
 supply step is missed at every corner on the 10 MHz range and at slow
@@ -1220,3 +1428,60 @@ whole circuit. Without XSU the loop started from leakage after
 1.1 to 1.7 us (failure note 7.13). The
 power-up bench gives the first good bit after 4.0, 6.2 and 2.0 us at tt,
 slow and fast (section 3.3), with the bias's start-up device in place.
+
+12. Input range and supply ripple
+=================================
+
+``make sweep-carrier`` runs the ber5m and ber2m5 patterns at tt, slow and
+fast with carriers of 10 to 800 mV peak from 1 kOhm, and ``make
+sweep-ripple`` runs them at 100 mV with square ripple of 60 to 240 mV,
+kept inside 1.08 to 1.32 V. Every run's bit errors, least sampling margin
+and largest device voltage are recorded, failures too, and
+tools/sweep.tcl reads the range from 100 mV to the first failure on each
+side. The largest device voltage bounds what the carrier puts across the
+input pair and its coupling caps: the higher of the gates' peak, vdd less
+their lowest point and the voltage across each cap, measured in the same
+run. No input clamp is fitted.
+
+The table gives the ber5m pattern at every corner, from the sweep5m
+runs of ``make sweep-carrier`` (``make
+build/sweep/carrier.sweep5m.CORNER.log`` with ``JOBS=2`` at tt and 3 at slow and fast
+at cb63633, whose circuits are those of b258a36, five blocks extracted,
+outside CI). Each range ends at a failure on both sides.
+
+.. list-table:: Carrier peak with every bit right, ber5m pattern
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Corner
+     - Every bit right
+     - Below the range
+     - Above the range
+   * - tt
+     - 20 to 400 mV
+     - 10 mV: no bit counted
+     - 800 mV: 1.53 V across a device
+   * - slow
+     - 20 to 400 mV
+     - 10 mV: 41 bit errors
+     - 800 mV: 1.38 V across a device
+   * - fast
+     - 35 to 400 mV
+     - 20 mV: 40 bit errors
+     - 800 mV: 1.62 V across a device
+
+Inside the range the least sampling margin is 22.56 ns at tt, 10.52 ns
+at slow and 11.12 ns at fast. At 10 mV, tt and fast, the bench gave no bit
+with both a sampling edge and a ``ckin`` edge, so the run failed without a
+count. The carrier detect's threshold from the model's block runs, 14.6,
+11.6 and 22.6 mV at tt, slow and fast (section 3.4), lies below the
+smallest carrier with every bit right at each corner.
+
+With the ber5m pattern and a 100 mV carrier no bit failed up to 240 mV of
+ripple at slow (1.08 to 1.32 V) and at fast (1.32 down to 1.08 V), the
+largest inside the supply range. The least margin falls from 11.43 to
+8.54 ns at slow and from 12.00 to 9.63 ns at fast between 60 and 240 mV
+(the sweep5m runs of ``make sweep-ripple`` at 381f263, ``JOBS=3``, five
+blocks extracted, outside CI). The ripple sweep at tt and both sweeps of
+the ber2m5 pattern were not run in this release, so DR-21 stays in the
+pending list.

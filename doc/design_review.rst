@@ -251,9 +251,10 @@ shows.
 
 The plan for the drawn comparator and bias, the wider Td margins, the
 carrier detect and the sweeps to failure was reviewed by hand. DR-18 and
-DR-20 belong to the timer and are closed here. DR-17, DR-19 and DR-21
-belong to the front end and the carrier detect, which are not built yet,
-so they stay open in the pending list until that work covers them.
+DR-20 belong to the timer, DR-17 and DR-19 to the carrier detect, and each
+is covered by the rows or tests named. DR-21 stays open in the pending
+list: its sweeps are built as make targets, and only part of them has run
+on the final circuit.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +275,9 @@ so they stay open in the pending list until that work covers them.
        and it gates the set pulse alone through a latch transparent while
        ``ckin`` is low. The locked benches keep their carrier starting with
        the preamble.
-     - open: the carrier detect is not built (pending list)
+     - ``cd_rise``, ``cd_fall``, ``cd_lead`` and ``cd_held`` at every
+       corner, ``cd_quiet_clk`` and ``cd_quiet_data`` with 10 samples;
+       ber_5m, ber_2m5 and demod with their benches unchanged
    * - DR-18
      - breaks model_td
      - A range delay between the comparator and the latch lies in neither
@@ -291,7 +294,11 @@ so they stay open in the pending list until that work covers them.
        completes the old words.
      - ``cd`` clears fskd_sync asynchronously beside ``rst_n``, and the flow
        times the clear's release against the first ``clk`` edge.
-     - open: the carrier detect is not built (pending list)
+     - ``logic_bench`` with its fade scenario (a carrier lost inside the
+       third word, then a new frame) and the planted fault
+       cd_clear_ignored; the flow's recovery check of ``cd`` at one
+       set-path delay before ``clk`` (``flow_slack_slow``,
+       ``flow_slack_fast``)
    * - DR-20
      - misdirects the step search
      - The split-mirror schematic alone already gives 2.02 % at fast against
@@ -312,4 +319,6 @@ so they stay open in the pending list until that work covers them.
      - The ripple sweep stays inside the supply range, and the carrier sweep
        ends at the first bit error or where a device first sees more than
        1.32 V, measured in the same run.
-     - open: the sweeps are not built (pending list)
+     - open: the sweeps (make sweep-carrier, make sweep-ripple) are built,
+       and only the ber5m carrier sweep has run on the
+       final circuit (pending list, datasheet section 12)

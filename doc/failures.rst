@@ -503,3 +503,101 @@ its fix. Figures are from schematic runs at the corner named.
    notches under 0.21 um (M2.b) beside the generator's pad. A 0.3 um
    Metal2 stub running 0.3 um up from each such contact, as wide as the
    strap of XM1's gates, clears both.
+
+7.16 Less comparator offset against the array floor
+   Third attempt at the Td ends of note 7.14, aimed at Td10's spread over
+   samples. The extracted comparator at 833143b trips 4.44 to 7.31 ns
+   after the 10 MHz crossing over 30 samples at fast (sigma 0.62 ns,
+   ``signoff sim signoff/fskd_comp.toml comp --corner fast --samples
+   30``, outside CI), which is about all of Td10's 2.85 ns spread over
+   samples at fast, so the comparator's offset sets it. On the schematic
+   (same bench with ``--schematic``, 30 samples at fast) the trip's sigma
+   is 0.71 ns; a load mirror of 8u/3.2u gives 0.56 ns, a pair of 20u/1u
+   0.58 ns, and both 0.36 ns (0.38 ns at slow). Each costs delay that
+   does not scale with the MIM: the load alone adds about 2.9 ns to the
+   trip, and both add 4.6 ns at fast, 4.5 ns at slow, while the wider
+   pair's gate adds about 47 fF to the ramp. With both, the schematic td
+   bench (30 samples) moves Td10 from 107.47..110.93 to 116.82..119.22 ns
+   at fast and from 130.66..134.68 to 138.54..141.40 ns at slow. The
+   arrays cannot shrink to take this back: the delay element's own
+   ramp_5m row holds at 203.6 ns at fast against its 202 ns floor (note
+   7.10), so they can lose only about 0.8 %. With the load alone the
+   extracted Td10 would come to about 114.0 ns at fast and 140.1 ns at
+   slow; Td5 at slow then ends 23.2 ns inside only with a range delay of
+   at most 5.2 ns at slow, while Td5 at fast needs at least 4.9 ns at
+   fast, a ratio of 1.06 against 1.57 for the present delay and about
+   1.2 for the MIM alone. These are estimates from the schematic
+   changes added to the extracted figures at 4b2bdff, not extracted
+   runs; the changes were not drawn. Three attempts (notes 7.10, 7.14 and
+   this one) leave Td10's fast end and Td5's slow end narrower than at
+   726343e, and the circuit stays as in note 7.14.
+
+8. Front end and carrier detect
+===============================
+
+8.1 Limiter stage nodes loaded by long tracks
+   The first drawn limiter ran every stage net on Metal3 tracks across
+   the whole row and dropped it through long Metal4 columns, so each stage
+   node carried 12 to 19 fF of wiring against the 3 fF planned. The
+   extracted delay was 10.6, 11.8 and 9.6 ns at tt, slow and fast (7.4,
+   8.2 and 6.8 ns on the schematic), the block's own delay row missed at
+   slow, and limiter_ripple_shift missed at tt (0.594 ns) and slow
+   (0.591 ns), because a slower edge is moved further by the ripple.
+   Removing each stage's wiring from a copy of the extraction showed
+   1.3 to 1.7 ns a stage. The redraw puts each stage device in the column
+   of its PMOS load, runs o1p and o1n over the pair's drain strips and
+   mirrors every complementary net about the axis. o1 now carries 8.0 fF,
+   o2 4.7 fF, o3 4.5 fF, and the delay is 7.85, 8.66 and 7.25 ns.
+   limiter_ripple_shift is 0.391, 0.492 and 0.243 ns, so slow keeps only
+   8 ps. In a copy of the extraction at slow, o1's wiring is the largest
+   lever (0.31 ns without it) and vcm's next (0.42 ns without it).
+
+8.2 EXTBlock spacing on a folded resistor
+   layout/resistor_layers.py draws EXTBlock around each resistor body on
+   its own, and on the limiter's bias resistors, folded into eight rhigh
+   segments, the blocks of neighbouring segments at the generator's
+   spacing broke the EXTBlock spacing rule. The segments are drawn 0.8 um
+   apart, so that their blocks merge.
+
+8.3 Recovery of the carrier-detect clear at slow
+   With the release of ``cd`` timed 0.3 ns (the set path at fast) ahead
+   of the ``clk`` edge at every corner, the flow gave a recovery slack of
+   -0.153 ns at the slow Liberty: 0.63 ns from the ``cd`` port to the
+   flip-flops' reset pins, 0.39 ns of clock latency and 0.21 ns of
+   recovery time. The set path from ``ckin`` to ``clk`` takes 0.86 ns at
+   slow and 0.35 ns at fast with the gate of ``cd``, so the constraint is
+   taken per corner, 0.75 ns at the slow Liberty and 0.3 ns elsewhere. The slack is then 0.297 and 0.127 ns.
+
+8.4 Edge count of the word-logic testbench
+   Once the model gated the set pulse with ``cd``, the testbench's count
+   of ``clk`` edges a burst no longer held, because ``cd`` rises inside
+   the first bit and may let the first edge through mid-bit. The count
+   now starts at bit 2 and takes one edge less when the first edge came
+   mid-bit, since the monoflop realigns on the first 1-bit then. The fade
+   scenario fails with eight checks when the clear is taken out.
+
+8.5 Carrier detect tripped by the limiter's common mode
+   The first carrier detect compared the summed current of two PMOS
+   rectifiers on o2p and o2n with a reference pair on the limiter's vcm.
+   Over 30 samples at slow the stage-2 common mode sits 15 mV rms away
+   from vcm, and one of 10 quiet samples held ``cd`` high with three
+   ``clk`` pulses. A reference on the mean of o2p and o2n tripped instead
+   on a static offset of 6 mV at slow. The rectifier gates now take o2p
+   and o2n through equal 400 fF caps and rest on a bias level, with the
+   reference pair on the gates' common mode, so neither the offset (up to
+   25 mV) nor the common mode reaches the comparison. The limiter keeps
+   vcm as a port, which fskd_top leaves unconnected.
+
+8.6 Quiet bench that never moved ckin
+   At 170 and 510 uV rms of input noise ``ckin`` never toggled, so the
+   quiet rows could not show whether the gate holds ``clk`` still. A third
+   stretch of 2 mV rms toggles ``ckin`` 0 to 55 times a sample, and with
+   the gate taken out of a copy of the monoflop the same bench at tt gives
+   11 ``clk`` pulses and 5 ``data`` changes.
+
+8.7 Model's carrier detect on a held input
+   The model refreshed the carrier's last time above threshold only when
+   ``rf_in`` changed, so the square carrier of the Td benches, which holds
+   each level for 200 ns, let ``cd`` fall after 87 ns at fast, and the
+   model's td bench saw one ``clk`` pulse of five. The model now reads the
+   level on every poll as well.

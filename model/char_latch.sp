@@ -17,7 +17,7 @@ xtrip     trip tripdrv vdd 0  sg13g2_inv_1
 * ------------------------------------------------------------------
 * Latch, flip-flop and their loads as in the timer fixture
 * ------------------------------------------------------------------
-xmonoflop vdd 0 ckin trip clk rst  fskd_monoflop
+xmonoflop vdd 0 ckin trip vdd clk rst  fskd_monoflop
 xdff      vdd 0 ckin clk data      fskd_dff
 
 * The reset switch's gate stands for the delay element on rst.

@@ -20,10 +20,14 @@ vrf       src      0  dc 0 sin(0 0.1 {fcar})
 rs        src      rf_in  1k
 
 * ------------------------------------------------------------------
-* Limiter, Schmitt trigger and the ckin load
+* Limiter, Schmitt trigger, carrier detect and the ckin load
 * ------------------------------------------------------------------
-xlimiter  vdd 0 rf_in vbn lim  fskd_limiter
+xlimiter  vdd 0 rf_in vbn lim o2p o2n vcm  fskd_limiter
 xschmitt  vdd 0 lim ckin       fskd_schmitt
+xcd       vdd 0 o2p o2n vbn cd  fskd_cd
+xwcd      cd    0 cparasitic c=10f
+xwo2p     o2p   0 cparasitic c=5f
+xwo2n     o2n   0 cparasitic c=5f
 xwlim     lim   0 cparasitic c=5f
 xwckin    ckin  0 cparasitic c=15f
 xwvbn     vbn   0 cparasitic c=20f

@@ -80,6 +80,63 @@ module fskd_model_regen #(
 endmodule
 
 // ------------------------------------------------------------------
+// Carrier detect
+// ------------------------------------------------------------------
+module fskd_model_cd #(
+    parameter real VCD       = 0.02,    // carrier peak at which cd rises
+    parameter real T_CD_RISE = 100.0,   // carrier start to cd rising
+    parameter real T_CD_FALL = 1500.0   // carrier loss to cd falling
+) (
+    input  real  rf_in,
+    output logic cd
+);
+
+    // cd follows the carrier's peak: it rises T_CD_RISE after rf_in first
+    // passes VCD and falls once rf_in has stayed inside VCD for T_CD_FALL.
+    localparam real POLL = 10.0;
+
+    real t_above;
+    bit  present;
+
+    function automatic bit carrier_seen();
+        carrier_seen = rf_in > VCD || rf_in < -VCD;
+    endfunction
+
+    // A carrier present at time zero is taken as settled, so cd starts high.
+    initial begin
+        cd      = 1'b0;
+        present = 1'b0;
+        t_above = 0.0;
+        #0;
+        if (carrier_seen()) begin
+            present = 1'b1;
+            cd      = 1'b1;
+        end
+    end
+
+    always @(rf_in) begin
+        if (carrier_seen()) begin
+            t_above = $realtime;
+            if (!present) begin
+                present = 1'b1;
+                cd <= #(T_CD_RISE) 1'b1;
+            end
+        end
+    end
+
+    // A held input changes no value, so its level is read here too.
+    always #(POLL) begin
+        if (carrier_seen())
+            t_above = $realtime;
+        if (present && $realtime - t_above >= T_CD_FALL) begin
+            present = 1'b0;
+            cd      = 1'b0;
+        end
+    end
+
+endmodule
+
+// ------------------------------------------------------------------
 // Monoflop timer and data flip-flop
 // ------------------------------------------------------------------
 module fskd_model_timer #(
@@ -105,6 +162,7 @@ module fskd_model_timer #(
     parameter int  SEED        = 2
 ) (
     input  logic ckin,
+    input  logic cd,
     input  logic range_5m,
     input  real  dvdd,     // supply's move from VDD
     output logic clk,
@@ -160,9 +218,18 @@ module fskd_model_timer #(
         ramp_slope = 1.0e-3 * IREF * (1.0 + K_IRAMP * dvdd + K_IDYN * (dvdd - dvdd_gate($realtime))) / c;
     endfunction
 
-    // monoflop fires on ckin rising when idle
+    // cd gate, a latch transparent while ckin is low
+    logic cd_gate;
+
+    initial cd_gate = 1'b0;
+
+    always @(ckin or cd)
+        if (!ckin)
+            cd_gate = cd;
+
+    // monoflop fires on ckin rising when idle and the gate is open
     always @(posedge ckin)
-        if (!trip && !clk)
+        if (!trip && !clk && cd_gate)
             clk <= #(T_SET) 1'b1;
 
     // Td = C * VREF / IREF + t_fix, t_fix = t_start + t_comp + T_LATCH
@@ -231,6 +298,9 @@ module fskd_model #(
     parameter real VN_UV          = 0.0,
     parameter real TD_JITTER10_PS = 0.0,
     parameter real TD_JITTER5_PS  = 0.0,
+    parameter real VCD            = 0.02,
+    parameter real T_CD_RISE      = 100.0,
+    parameter real T_CD_FALL      = 1500.0,
     parameter int  SEED           = 1
 ) (
     input  real  rf_in,
@@ -238,8 +308,16 @@ module fskd_model #(
     input  logic range_5m,
     output logic ckin,
     output logic clk,
-    output logic data
+    output logic data,
+    output logic cd
 );
+
+    fskd_model_cd #(
+        .VCD(VCD), .T_CD_RISE(T_CD_RISE), .T_CD_FALL(T_CD_FALL)
+    ) detect (
+        .rf_in(rf_in),
+        .cd   (cd)
+    );
 
     fskd_model_regen #(
         .VDD(VDD), .VOS(VOS), .T_RISE(T_RISE), .T_FALL(T_FALL),
@@ -261,6 +339,7 @@ module fskd_model #(
         .JITTER10_PS(TD_JITTER10_PS), .JITTER5_PS(TD_JITTER5_PS), .SEED(SEED + 1)
     ) timer (
         .ckin    (ckin),
+        .cd      (cd),
         .range_5m(range_5m),
         .dvdd    (dvdd),
         .clk     (clk),

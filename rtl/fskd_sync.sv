@@ -7,6 +7,7 @@ module fskd_sync #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       cd,
     input  logic       data,
     output logic       locked,
     output logic [7:0] word,
@@ -24,9 +25,15 @@ module fskd_sync #(
     logic [WORD_BITS-1:0] word_index;
     logic [6:0]           shift;
 
+    logic clear_n;
     logic start_bit;
     logic word_done;
     logic last_word;
+
+    // No clock runs while the carrier is lost, so cd clears the state at
+    // once. Its release comes at least one set-path delay before the
+    // first clk edge, which the flow times as recovery.
+    assign clear_n = rst_n && cd;
 
     // The first preamble bit may get no clock, so four 1-bits are enough.
     assign start_bit = !in_frame && !data && ones == 3'd4;
@@ -36,8 +43,8 @@ module fskd_sync #(
     // ------------------------------------------------------------------
     // Preamble search
     // ------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
             ones <= '0;
         else if (in_frame || !data)
             ones <= '0;
@@ -48,8 +55,8 @@ module fskd_sync #(
     // ------------------------------------------------------------------
     // Frame and word counters
     // ------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             in_frame   <= 1'b0;
             bit_index  <= '0;
             word_index <= '0;
@@ -69,8 +76,8 @@ module fskd_sync #(
     // ------------------------------------------------------------------
     // Shift register, MSB first
     // ------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             shift      <= '0;
             word       <= '0;
             word_valid <= 1'b0;
@@ -84,8 +91,8 @@ module fskd_sync #(
     end
 
     // locked stays high through the last word's word_valid cycle.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
             locked <= 1'b0;
         else
             locked <= start_bit || in_frame;

@@ -212,6 +212,41 @@ foreach {name changes expected} $step_cases {
 }
 
 # ------------------------------------------------------------------
+# Sweep records
+# ------------------------------------------------------------------
+# The range runs from 100 mV to the last passing peak on each side, so a
+# failure below 100 mV hides the passing peaks beyond it, and the order of
+# the lines does not matter.
+set sweep_cases [list \
+    sweep_known     carrier carrier.log          0 "every bit right from 20 to 400 mV, below at 10 mV (3 bit errors), above at 800 mV (1.55 V across a device" \
+    sweep_reversed  carrier carrier_reversed.log 0 "every bit right from 20 to 400 mV, below at 10 mV (3 bit errors), above at 800 mV" \
+    sweep_gap       carrier carrier_gap.log      0 "every bit right from 50 to 100 mV, below at 35 mV (1 bit error), above at 200 mV (no bit count)" \
+    sweep_ripple    ripple  ripple.log           0 "bits first fail at 240 mV of ripple (2 bit errors)" \
+    sweep_no_fail   ripple  ripple_clean.log     0 "no bit failed up to 120 mV of ripple" \
+    sweep_failed    carrier carrier_failed_run.log 0 "every bit right from 35 to 100 mV, below at 20 mV (40 bit errors), above at 800 mV (1.62 V" \
+    sweep_garbled   carrier garbled.log          1 "is not a run" \
+    sweep_no_exit   carrier no_exit.log          1 "has no exit line" \
+    sweep_missing   carrier absent.log           1 "cannot be read" \
+    sweep_no_vstep  ripple  carrier.log          1 "a ripple record without vstep" \
+]
+foreach {name kind log exit_code text} $sweep_cases {
+    set status 0
+    if {[catch {exec tclsh tools/sweep.tcl -kind $kind tests/cases/sweep/$log 2>@1} output options_out]} {
+        set status [lindex [dict get $options_out -errorcode] end]
+        if {![string is integer -strict $status]} {
+            set status 99
+        }
+    }
+    if {$status == $exit_code && [string first $text $output] >= 0} {
+        incr passed
+        puts "PASS $name"
+    } else {
+        incr failed
+        puts "FAIL $name: exit $status, output: [string trim $output]"
+    }
+}
+
+# ------------------------------------------------------------------
 # Rule measure and plot tests, each line counted here
 # ------------------------------------------------------------------
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]

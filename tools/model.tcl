@@ -91,6 +91,7 @@ set ramp10 [simulate [compose $root/model/char_ramp.sp ramp10 {{.param range = 0
 set ramp5  [simulate [compose $root/model/char_ramp.sp ramp5  {{.param range = 0} {.param range = 1}}] $ramp_figures]
 set latch  [simulate [compose $root/model/char_latch.sp latch] {set_ns release_ns latch_ns reset_ns cq_ns}]
 set regen  [simulate [compose $root/model/char_regen.sp regen] {rise_ns_10e6 fall_ns_10e6 rise_ns_5e6 fall_ns_5e6}]
+set detect [simulate [compose $root/model/char_cd.sp cd] {cd_rise_ns cd_fall_ns cd_peak_v}]
 source [file join $root tools step_fit.tcl]
 set reads  [lmap t $step_fit::read_ns {format ramp%g_v $t}]
 set steps  {}
@@ -166,7 +167,10 @@ set params [list \
     T_CQ      [dict get $latch cq_ns] \
     K_IDYN    $k_idyn \
     TAU_GATE  $tau \
-    Q_JUMP    $q_jump]
+    Q_JUMP    $q_jump \
+    VCD       [dict get $detect cd_peak_v] \
+    T_CD_RISE [dict get $detect cd_rise_ns] \
+    T_CD_FALL [dict get $detect cd_fall_ns]]
 
 set assignments {}
 foreach {name value} $params {

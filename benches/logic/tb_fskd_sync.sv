@@ -21,6 +21,7 @@ module tb_fskd_sync;
     logic       ckin;
     logic       clk;
     logic       data;
+    logic       cd;
     logic       rst_n;
     logic       locked;
     logic [7:0] word;
@@ -32,12 +33,14 @@ module tb_fskd_sync;
         .range_5m(range_5m),
         .ckin    (ckin),
         .clk     (clk),
-        .data    (data)
+        .data    (data),
+        .cd      (cd)
     );
 
     fskd_sync #(.WORDS(WORDS)) dut (
         .clk       (clk),
         .rst_n     (rst_n),
+        .cd        (cd),
         .data      (data),
         .locked    (locked),
         .word      (word),
@@ -61,7 +64,8 @@ module tb_fskd_sync;
     int         failures;
     int         scenario_failures;
     int         scenario_edges;
-    int         burst_edges;
+    int         settled_edges;
+    real        t_first_edge;
     int         scenario_bits;
     int         scenario_words;
     int         seed;
@@ -107,16 +111,23 @@ module tb_fskd_sync;
 
     // Words come from pending, repeated if it holds fewer than WORDS.
     task automatic add_frame();
+        add_cut_frame(8 * WORDS);
+    endtask
+
+    // A frame cut after its first bits payload bits, as a fading carrier
+    // leaves it. Only its complete words are expected.
+    task automatic add_cut_frame(input int bits);
         logic [7:0] value;
         repeat (5) sent.push_back(1'b1);
         frame_start.push_back(sent.size());
         sent.push_back(1'b0);
-        for (int k = 0; k < WORDS; k++) begin
-            value = pending[k % pending.size()];
-            expected.push_back(value);
-            delivered.push_back(1'b0);
-            for (int b = 7; b >= 0; b--)
-                sent.push_back(value[b]);
+        for (int b = 0; b < bits; b++) begin
+            value = pending[(b / 8) % pending.size()];
+            if (b % 8 == 0 && b + 8 <= bits) begin
+                expected.push_back(value);
+                delivered.push_back(1'b0);
+            end
+            sent.push_back(value[7 - b % 8]);
         end
     endtask
 
@@ -134,11 +145,18 @@ module tb_fskd_sync;
     // for the first quarter bit, so it enters on a negative half-wave and
     // its first rising edge is the mid-bit edge of the first idle 0-bit.
     task automatic send_burst(input bit range, input bit aligned);
+        send_burst_until(range, aligned, 2, GAP_NS);
+    endtask
+
+    // The carrier runs on for tail 1-bits after the last sent bit, then
+    // stays off for gap ns.
+    task automatic send_burst_until(input bit range, input bit aligned, input int tail, input real gap);
         int  steps;
+        int  expected_edges;
         real phase;
         real base;
 
-        repeat (2) sent.push_back(1'b1);
+        repeat (tail) sent.push_back(1'b1);
         for (int f = 0; f <= 2 * frame_start.size(); f++)
             region_failed.push_back(1'b0);
         if (!aligned && sent[0]) begin
@@ -150,10 +168,11 @@ module tb_fskd_sync;
         bit_ns       = range ? 400.0 : 200.0;
         steps        = int'(bit_ns / STEP);
         burst_t0     = $realtime;
-        valid_before = 1'b0;
-        burst_edges  = 0;
-        active       = 1'b1;
-        base         = 0.0;
+        valid_before  = 1'b0;
+        settled_edges = 0;
+        t_first_edge  = -1.0;
+        active        = 1'b1;
+        base          = 0.0;
         // The limiter interpolates a crossing from the last change of rf_in,
         // so the entry sample must change it, or the first edge is lost.
         if (rf_in == AMPLITUDE * $sin(aligned ? 0.0 : PI)) begin
@@ -173,10 +192,16 @@ module tb_fskd_sync;
             base = base + (sent[b] ? 2.0 : 4.0) * PI;
         end
 
-        #(GAP_NS);
-        if (burst_edges != sent.size() - (aligned ? 0 : 1))
-            fail("clk edges in the burst", $sformatf("%0d", sent.size() - (aligned ? 0 : 1)),
-                 $sformatf("%0d", burst_edges));
+        #(gap);
+
+        // cd gates the edges of the first two bits while it rises. From bit 2
+        // on every bit has one edge, less the first 1-bit's edge when the
+        // first edge came mid-bit, because the monoflop then realigns there.
+        expected_edges = sent.size() - 2;
+        if (t_first_edge - burst_t0 - bit_ns * $floor((t_first_edge - burst_t0) / bit_ns) > bit_ns / 4.0)
+            expected_edges = expected_edges - 1;
+        if (t_first_edge < 0.0 || settled_edges != expected_edges)
+            fail("clk edges from bit 2 on", $sformatf("%0d", expected_edges), $sformatf("%0d", settled_edges));
         active         = 1'b0;
         scenario_bits  = scenario_bits + sent.size();
         scenario_words = scenario_words + expected.size();
@@ -258,13 +283,18 @@ module tb_fskd_sync;
 
     // Outputs are read 1 ns after the edge, so a check sees what that edge registered.
     real t_edge;
+    int  edge_bit;
     always @(posedge clk) begin
         t_edge = $realtime;
         #(1.0);
         scenario_edges = scenario_edges + 1;
-        burst_edges    = burst_edges + 1;
+        edge_bit       = int'($floor((t_edge - burst_t0) / bit_ns));
+        if (active && t_first_edge < 0.0)
+            t_first_edge = t_edge;
+        if (active && edge_bit >= 2)
+            settled_edges = settled_edges + 1;
         if (active)
-            check_edge(int'($floor((t_edge - burst_t0) / bit_ns)));
+            check_edge(edge_bit);
         else
             fail("clk edge", "none while the carrier is off", $sformatf("edge at %0.1f ns", t_edge));
     end
@@ -348,7 +378,22 @@ module tb_fskd_sync;
         end
         end_scenario();
 
-        // 6. 5 MHz range at 2.5 Mbps
+        // 6. carrier lost inside the third word, then a new frame
+        // Without the clear the new burst's idle bits would complete the cut word.
+        begin_scenario("fade");
+        begin_burst();
+        add_idle(6);
+        pending = '{8'h5a, 8'hc3, 8'h96, 8'h3c};
+        add_cut_frame(19);
+        send_burst_until(1'b0, 1'b1, 0, 4.0 * GAP_NS);
+        begin_burst();
+        add_idle(6);
+        pending = '{8'h81, 8'h7e, 8'he4, 8'h27};
+        add_frame();
+        send_burst(1'b0, 1'b0);
+        end_scenario();
+
+        // 7. 5 MHz range at 2.5 Mbps
         begin_scenario("range_5m");
         begin_burst();
         add_idle(6);

@@ -10,6 +10,7 @@ module tb_fskd_sync_reset;
 
     logic       clk;
     logic       rst_n;
+    logic       cd;
     logic       data;
     logic       locked;
     logic [7:0] word;
@@ -19,6 +20,7 @@ module tb_fskd_sync_reset;
     fskd_sync #(.WORDS(4)) dut (
         .clk       (clk),
         .rst_n     (rst_n),
+        .cd        (cd),
         .data      (data),
         .locked    (locked),
         .word      (word),
@@ -52,6 +54,7 @@ module tb_fskd_sync_reset;
         clk     = 1'b0;
         data    = 1'bx;
         rst_n   = 1'b0;
+        cd      = 1'b1;
 
         #(50.0);
         check("in reset without a clock");

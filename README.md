@@ -18,6 +18,7 @@ stimulation microsystems" (Journal of Zhejiang University SCIENCE A, 2006), Meth
  rf_in ──►[fskd_limiter]── lim ──►[fskd_schmitt]── ckin ──┬──────────────►[fskd_dff]──► data
           AC-coupled pairs,                               │                  ▲
           replica-biased loads                            ▼                  │ falling clk
+            │ o2p, o2n ──►[fskd_cd]── cd ──► set gate of fskd_monoflop, and pin cd
  iref ──►[fskd_delay]── ramp ──►[fskd_comp]── trip ──►[fskd_monoflop]────────┴──► clk
           cascode mirror,  vref ──►                        set-reset latch
           C1 or C1 + C2  ◄──────────── rst ─────────────────────┘
@@ -29,37 +30,40 @@ stimulation microsystems" (Journal of Zhejiang University SCIENCE A, 2006), Meth
 ## 1. Results
 
 The table gives the worst figure over the tt, slow and fast corners for every row of the specification. The
-figures come from `make test` (`signoff run signoff/fskd.toml`) in the clean-clone CI run at 4e0913f. The delay
-element, the comparator and the bias are drawn and simulated from their extractions, and the limiter, Schmitt
-trigger, monoflop and flip-flop from their schematics with estimated wire loads. Td comes from 30 fixed-seed
+figures come from `make test` (`signoff run signoff/fskd.toml`) in the clean-clone CI run at b258a36. The limiter,
+Schmitt trigger, delay element, comparator and bias are drawn and simulated from their extractions, and the carrier
+detect, monoflop and flip-flop from their schematics with estimated wire loads. Td comes from 30 fixed-seed
 mismatch samples a corner. doc/datasheet.rst has every corner, the crossings and the mismatch runs.
 
 | row                                       | limit              | worst over corners | bench, kind                      |
 |-------------------------------------------|--------------------|--------------------|----------------------------------|
-| Td, 10 MHz range                          | 105 to 145 ns      | 111.8 to 138.6 ns  | td, three blocks extracted       |
-| Td, 5 MHz range                           | 210 to 290 ns      | 219.5 to 278.9 ns  | td, three blocks extracted       |
-| Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 2.08 % (fast)      | tdstep, three blocks extracted   |
-| Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 1.31 % (fast)      | tdstep, three blocks extracted   |
-| bit errors, 20 bits at 5 Mbps             | 0                  | 0                  | demod, three blocks extracted    |
-| bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0, least margin 11.24 ns (slow) | ber5m, three blocks extracted |
-| bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0, least margin 20.98 ns (fast) | ber2m5, three blocks extracted |
-| power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 103.9 µW (tt)      | power, three blocks extracted    |
-| model Td against transistors              | 4 %                | 0.070 % (slow)     | model, three blocks extracted    |
-| bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 11.33 ns (slow, 5 Mbps) | make model-ber, model |
-| logic bench, reset test, flow slack       | 0 failures, 0 ns   | 0, 0, 0.158 ns     | logic, flow                      |
+| Td, 10 MHz range                          | 105 to 145 ns      | 111.8 to 138.7 ns  | td, five blocks extracted        |
+| Td, 5 MHz range                           | 210 to 290 ns      | 219.5 to 278.9 ns  | td, five blocks extracted        |
+| Td move for a 100 mV step, 10 MHz range   | 3 % (goal 1 %)     | 2.08 % (fast)      | tdstep, five blocks extracted    |
+| Td move for a 100 mV step, 5 MHz range    | 3 % (goal 1 %)     | 1.31 % (fast)      | tdstep, five blocks extracted    |
+| bit errors, 20 bits at 5 Mbps             | 0                  | 0                  | demod, five blocks extracted     |
+| bit errors, 64 bits at 5 Mbps, ripple     | 0                  | 0, least margin 10.98 ns (slow) | ber5m, five blocks extracted |
+| bit errors, 64 bits at 2.5 Mbps, ripple   | 0                  | 0, least margin 20.96 ns (fast) | ber2m5, five blocks extracted |
+| power at tt, 10 MHz range, 5 Mbps         | 150 µW             | 110.9 µW (tt)      | power, five blocks extracted, carrier detect included |
+| model Td against transistors              | 4 %                | 0.070 % (slow)     | model, five blocks extracted     |
+| bit errors, 10220 bits at 5 and 2.5 Mbps  | 0                  | 0, least margin 11.33 ns (slow, 5 Mbps) | make model-ber at 4e0913f, model, not rerun with the carrier detect |
+| cd rise after a 100 mV carrier starts     | 150 ns             | 41.1 ns (fast)     | cd, limiter extracted            |
+| cd fall after the carrier ends            | 2 µs               | 548 ns (slow)      | cd, limiter extracted            |
+| clk pulses and data changes on noise alone | 0                 | 0 in 10 samples a corner | cd_quiet, limiter extracted |
+| logic bench, reset test, flow slack       | 0 failures, 0 ns   | 0, 0, 0.127 ns     | logic (with a carrier fade), flow |
 
 The margins of the Td rows at their ends are given below with those of the release before (726343e).
 
 | row              | low end (fast)          | high end (slow)          |
 |------------------|-------------------------|--------------------------|
-| Td, 10 MHz range | 6.8 ns (was 8.8 ns)     | 6.4 ns (was 3.1 ns)      |
+| Td, 10 MHz range | 6.8 ns (was 8.8 ns)     | 6.3 ns (was 3.1 ns)      |
 | Td, 5 MHz range  | 9.5 ns (was 2.5 ns)     | 11.1 ns (was 23.2 ns)    |
 
 A range delay of 11 to 17 ns inside the comparator on the 5 MHz range gives Td5 room at both ends, and the
 comparator's six tail units and wide, short input pair trip about 3 ns sooner at every corner, which centres Td10:
 every end of both rows lies at least 6.3 ns inside (2.5 ns before). Td10's fast end and Td5's slow end are narrower
 than before; with C2 equal to C1, keeping all four ends as wide as before would have left the thinnest end at 2.5 ns
-(pending list, doc/failures.rst notes 7.10 and 7.14). The 1 % goal for the supply step is missed (2.08 % at fast). Its cause is the kit's
+(pending list, doc/failures.rst notes 7.10, 7.14 and 7.16: three attempts). The 1 % goal for the supply step is missed (2.08 % at fast). Its cause is the kit's
 PMOS model, which gives the narrower mirror halves of the common-centroid row a lower threshold, so the mirror
 loses its drop; a longer cascode-gate resistor cut the move to 1.09 % at fast but put the ramp's step response
 outside the model's fit, and it was taken back (notes 2.12, 7.8 and 7.9). The long model records carry the
@@ -79,6 +83,7 @@ The pins of `fskd_top` are listed below in subcircuit order.
 | range_5m | input     | low for the 10 MHz range (5 Mbps), high for the 5 MHz range (2.5 Mbps) |
 | clk      | output    | recovered clock, high for Td from the first rising carrier edge of each bit |
 | data     | output    | changes on the falling edge of `clk` and is read on its next rising edge |
+| cd       | output    | carrier detect: high while a carrier is present; while it is low `clk` and `data` hold still |
 
 Every pattern starts with at least five 1-bits, which align the monoflop from either alignment, and ends with two
 more 1-bits, so that the last data bit is read. After the supply rises, the input high-pass and the mirror's gate
@@ -92,13 +97,13 @@ Two commands cover the normal work. Both run from the repository's root.
 | command     | what it does |
 |-------------|--------------|
 | `make demo` | simulates the whole circuit at tt on the demod pattern, prints its bit errors and plots carrier, `ckin`, `clk` and `data` into doc/demod_tt.png |
-| `make test` | what CI runs: the layout of fskd_delay, fskd_comp and fskd_bias, the rule measure on them, the project's own tests, `signoff run` on each drawn block's configuration and on signoff/fskd.toml, then the pending list |
+| `make test` | what CI runs: the layout of the five drawn blocks, the rule measure on them, the project's own tests, `signoff run` on each drawn block's configuration and on signoff/fskd.toml, then the pending list |
 
 The runs outside CI are make targets as well.
 
 | command                  | what it does |
 |--------------------------|--------------|
-| `make layout`            | draws fskd_delay, fskd_comp and fskd_bias with Magic into build/gds/ and plots doc/CELL_layout.png |
+| `make layout`            | draws fskd_limiter, fskd_schmitt, fskd_delay, fskd_comp and fskd_bias with Magic into build/gds/ and plots doc/CELL_layout.png |
 | `make rules`             | measures LU.b and the wide-metal spacing on every drawn block (tools/rules.py) |
 | `make crossings`         | the shortest benches and demod at the crossings of the ranges, logs in build/crossings/ |
 | `make mismatch`          | ber5m and ber2m5 with 10 fixed-seed samples at slow and fast, logs in build/mismatch/ |
@@ -106,6 +111,8 @@ The runs outside CI are make targets as well.
 | `make noise`             | .noise estimates of the limiter, comparator and mirror at every corner, summary in build/noise/ |
 | `make model-ber`         | the model's 10220-bit PRBS-9 records at 5 and 2.5 Mbps with ripple and seeded noise jitter at every corner, and doc/model_margin.png |
 | `make model-params`      | rewrites model/fskd_params_tt.svh, the tt parameters that the word logic's testbench reads |
+| `make sweep-carrier`     | ber5m and ber2m5 patterns at tt, slow and fast with carriers of 10 to 800 mV peak, each run's bit errors, least margin and largest device voltage, and the range with every bit right, in build/sweep/ |
+| `make sweep-ripple`      | the same patterns with 60 to 240 mV of square ripple, kept inside 1.08 to 1.32 V, and the ripple at which bits first fail |
 | `make plots`             | doc/td_corners.png and doc/sampling_margin.png from the last `make test` and `make mismatch` |
 
 `make demo` and the plots need gnuplot (Debian's gnuplot-nox). `signoff sim signoff/fskd.toml BENCH --corner tt` runs one bench
@@ -124,10 +131,14 @@ signoff/pending, and any miss that is not listed there ends it with SIGNOFF FAIL
 CI (.ci/run) installs the packages it uses, runs `make test`, and ends with the count of the project's own tests.
 The own tests check the bit counter (tools/bitcount.tcl, bit errors and sampling margin) against synthetic records
 with known answers, the duty bench against stand-in limiters with a known duty cycle, the comparator's trip bench against stand-in comparators with known delays, and the rule measure
-(tools/rules.py) against small layouts drawn at test time. The sign-off plants four faults: a flip-flop clocked on
+(tools/rules.py) against small layouts drawn at test time, and the sweep summary (tools/sweep.tcl) against small
+records. The sign-off plants five faults: a flip-flop clocked on
 the wrong edge (caught by demod), a C2 unit wired to vss in the layout (caught by LVS), a reset switch drawn with
-a 16 um channel (caught by the model row) and a frame that ends one word late (caught by the logic testbench). CI's wall time is
-recorded below.
+a 16 um channel (caught by the model row), a frame that ends one word late and a word logic that ignores the carrier
+detect's clear (both caught by the logic testbench). CI's wall time is
+recorded below. The run at b258a36 took 55 minutes, against an aim of 30 and 27 minutes at 4e0913f. It is the
+first with the carrier-detect rows (cd_quiet with 10 samples at each corner) and with the limiter and Schmitt
+trigger extracted in every bench. Where the time went was not broken down, and no run has been shortened for it yet.
 
 | run                                           | machine | wall time      |
 |-----------------------------------------------|---------|----------------|
@@ -139,6 +150,7 @@ recorded below.
 | `.ci/run` on a clean clone at dc8ca7d, comparator and bias drawn, all four configurations SIGNOFF PASS | 8 cores, alone | 1580 s (26 min) |
 | `.ci/run` on a clean clone at 77529f8, start-up device in the bias, all four configurations SIGNOFF PASS | 8 cores, alone | 1559 s (26 min) |
 | `.ci/run` on a clean clone at 4e0913f, comparator with six tail units and a 10u/0.5u pair, all four configurations SIGNOFF PASS | 8 cores, alone | 1595 s (27 min) |
+| `.ci/run` on a clean clone at b258a36, limiter and Schmitt trigger drawn, carrier detect, all six configurations SIGNOFF PASS, 88 own tests passed | 8 cores, alone | 3308 s (55 min) |
 
 The first two runs were of the first cut with every block on its schematic. The third adds the layout, its DRC,
 LVS and extracted benches, the duty rows with 30 samples at each corner and two planted faults. It ended with
