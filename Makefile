@@ -28,13 +28,20 @@ signoff:
 	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
+# After the layout, the rule measure, the own tests and every drawn block's
+# sign-off run beside the whole circuit's, whose output streams; theirs is
+# printed when all have ended.
 test:
 	@mkdir -p build
 	@$(MAKE) --no-print-directory layout > build/layout.log 2>&1; echo $$? > build/layout.status; tail -n 3 build/layout.log
-	@$(MAKE) --no-print-directory rules > build/rules.log 2>&1; echo $$? > build/rules.status; cat build/rules.log
-	@tclsh tests/run_tests.tcl > build/unit.log 2>&1; echo $$? > build/unit.status; cat build/unit.log
-	@for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml; echo $$? > build/signoff_$$cell.status; done
-	@$(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status
+	@{ $(MAKE) --no-print-directory rules > build/rules.log 2>&1; echo $$? > build/rules.status; } & \
+	{ tclsh tests/run_tests.tcl > build/unit.log 2>&1; echo $$? > build/unit.status; } & \
+	for cell in $(DRAWN); do \
+	    { $(SIGNOFF) run signoff/$$cell.toml > build/signoff_$$cell.log 2>&1; echo $$? > build/signoff_$$cell.status; } & \
+	done; \
+	$(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status; wait
+	@cat build/rules.log build/unit.log
+	@for cell in $(DRAWN); do cat build/signoff_$$cell.log; done
 	@echo "Pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@status=0; for step in layout rules unit $(foreach cell,$(DRAWN),signoff_$(cell)) signoff; do \
 	    test "$$(cat build/$$step.status)" = 0 || { echo "failed: $$step"; status=1; }; done; \

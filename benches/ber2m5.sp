@@ -13,7 +13,9 @@ iref    iref   0  dc 4u
 vrange  range_5m 0  {vdd}
 
 .save v(clk) v(data) v(xdut.ckin)
-.tran 0.5n 28100n 0 0.1n
+* Largest step 0.2 ns, as in ber5m: bit errors and margins equal those
+* at 0.1 ns (failure notes 7.11 and 9.1).
+.tran 0.5n 28100n 0 0.2n
 
 .control
 run

@@ -24,7 +24,10 @@ vunit   unit   0  dc 0 trrandom(2 1n 0 1 0)
 bphase  phase  0  v=v(unit)*(time < 2050n ? 170u/0.1 : time < 4050n ? 510u/0.1 : 2m/0.1)
 
 .save v(clk) v(data) v(cd) v(vdd) v(xdut.ckin) v(rf_in)
-.tran 0.5n 6050n 0 0.2n
+* The noise holds each value for 1 ns, and ngspice lands a step on every
+* change, so a largest step of 1 ns leaves every value its own points
+* (compared with 0.2 ns in failure note 9.2).
+.tran 0.5n 6050n 0 1n
 
 .control
 run

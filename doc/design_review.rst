@@ -249,10 +249,10 @@ shows.
 5. Review of the timer and front-end plan
 =========================================
 
-The plan for the drawn comparator and bias, the wider Td margins, the
-carrier detect and the sweeps to failure was reviewed by hand. DR-18 and
-DR-20 belong to the timer, DR-17 and DR-19 to the carrier detect, and each
-is covered by the rows or tests named. DR-21 stays open in the pending
+The findings on the plan for the drawn comparator and bias, the wider Td
+margins, the carrier detect and the sweeps to failure are listed below with
+the rows and tests that cover them. DR-18 and DR-20 belong to the timer,
+DR-17 and DR-19 to the carrier detect. DR-21 stays open in the pending
 list: its sweeps are built as make targets, and only part of them has run
 on the final circuit.
 

@@ -601,3 +601,48 @@ its fix. Figures are from schematic runs at the corner named.
    each level for 200 ns, let ``cd`` fall after 87 ns at fast, and the
    model's td bench saw one ``clk`` pulse of five. The model now reads the
    level on every poll as well.
+
+9. Run time of the sign-off
+===========================
+
+9.1 Time step too small at the carrier's phase corners
+   With a 0.2 ns largest step, ber2m5 on the extracted front end stopped
+   at tt with "timestep too small" after 4.1 us, the time step at
+   2.5e-22 s and the trouble on vrange's branch; with range_5m driven
+   through 1 kOhm it stopped again at 6.5 us, now on vload's branch. Both
+   times are corners of the phase source, which was a PWL voltage source
+   with a corner every 400 ns (100 + 400 k ns), and so is the stop near
+   7 us of note 7.11: ngspice sets a breakpoint at every corner, and a
+   step that ends a hair short of one is left with a remainder far below
+   its smallest step. The phase is now a behavioural source's pwl() of
+   time, which sets no breakpoints (tools/fskd_stim.tcl). At 0.2 ns the
+   ber2m5 bench then ran through at tt, slow and fast with no bit error
+   and margins of 46.96, 23.50 and 20.96 ns against 46.98, 23.50 and
+   20.96 ns at 0.1 ns with the PWL source, in about 610 s a corner against
+   1100 to 1140 s (``signoff sim signoff/fskd.toml ber2m5 --corner C
+   -j 1`` on the tree of this change, five blocks extracted). Over
+   the first 6.9 us at tt the ckin edges of the two runs agree within
+   0.09 ns and the clk edges within 0.12 ns. ber2m5 and sweep2m5 now take
+   0.2 ns steps at most, as ber5m, demod and power do.
+
+9.2 Sign-off at 55 minutes
+   The clean-clone CI run at b258a36 took 3308 s. A run of ``signoff run
+   signoff/fskd.toml`` alone at c6f6f86 took 3180 s: 2172 s of rows and
+   1007 s of planted faults, with 314 CPU minutes. Each fault runs with
+   two workers, and weak_reset_switch reruns the model bench at three
+   corners, two and then one, each 500 s, of which char_regen took 160
+   to 180 s and char_cd 240 to 260 s, one deck after another. Among the
+   rows, the 90 td runs took 33 s each, the 90 duty runs 22 s, the 30
+   cd_quiet runs 140 to 160 s, ber2m5 1100 to 1140 s a corner and
+   ber5m 370 to 390 s; ber2m5 started only after the td samples, since
+   the rows run in the order of the locked file.
+   Cuts, each leaving the figures as they were: ber2m5 at 0.2 ns (note
+   9.1); cd_quiet at a 1 ns largest step, the length for which its noise
+   source holds each value, which took one sample at tt from 158 s to
+   86 s with the same clk, data and ckin counts and a cd level of 0.027 %
+   of vdd either way; char_cd's threshold run stops once cd is three quarters
+   up instead of running on to 25 us; tools/model.tcl runs its decks two
+   at a time, longest first, with the transistor td run beside them,
+   which took the model bench at tt from 516 s to 205 s with every figure
+   printed as before; and make test runs the five block sign-offs, the
+   rule measure and the own tests beside the whole circuit's sign-off.

@@ -53,8 +53,12 @@ let fall_ns = (t_off - 6u)*1e9
 echo "cd_rise_ns = $&rise_ns"
 echo "cd_fall_ns = $&fall_ns"
 
+* The threshold run stops once cd is three quarters up, past the
+* half-level crossing that it measures, rather than running on to 25 us.
 alterparam ramp = 1
 reset
+let stop_v = 0.75*vlevel
+stop when v(cd) > $&stop_v
 tran 0.5n 25u 0 0.5n
 meas tran vlevel find v(vdd) at=10n
 let half = vlevel/2

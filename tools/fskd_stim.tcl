@@ -7,6 +7,12 @@
 # cycles (0-bit), so the phase is piecewise linear with one corner a bit
 # and a behavioural sine of it gives a phase-continuous FSK carrier.
 #
+# The phase is a behavioural source's pwl() of time rather than a PWL
+# voltage source, because ngspice sets a breakpoint at every corner of a
+# PWL source, and at 0.2 ns largest step a step that ends a hair short of
+# a corner stopped whole-circuit runs with "timestep too small" (failure
+# note 9.1). A behavioural source sets no breakpoints.
+#
 # Idle 0-bits ahead of the preamble make the monoflop start misaligned.
 # The phase holds at pi, where the carrier is 0 V, and starts to move a
 # quarter bit into the first idle bit, so the carrier enters on a negative
@@ -56,13 +62,10 @@ proc write_stimulus {path name bit_ns start_ns pattern {preamble 5} {trailing 2}
     puts $out "* pattern   $pattern"
     set body {}
     foreach {t v} $points {
-        lappend body "$t $v"
+        lappend body "$t, $v"
     }
-    puts $out "vphase phase 0 pwl("
-    foreach pair $body {
-        puts $out "+ $pair"
-    }
-    puts $out "+ )"
+    puts $out "bphase phase 0 v = pwl(time,"
+    puts $out "+ [join $body ",\n+ "])"
     close $out
 }
 

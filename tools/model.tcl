@@ -59,12 +59,9 @@ proc compose {source name {substitutions {}}} {
     return $deck
 }
 
-# Runs one deck and returns its printed figures as a dict.
-proc simulate {deck expected} {
+# Reads a finished deck's log and returns its printed figures as a dict.
+proc figures_of {deck expected} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on [file tail $deck]: $message"
-    }
     set figures [dict create]
     foreach line [split [read_file $log] \n] {
         if {[regexp -nocase {error|failed|singular|too small} $line]} {
@@ -83,22 +80,73 @@ proc simulate {deck expected} {
     return $figures
 }
 
+# Runs the decks, each a single-threaded ngspice, at most LANES at once,
+# and returns a dict from each run's key to its figures. RUNS holds a
+# key, a deck and the expected figures for each run, longest first. Every
+# deck ends before any log is read, so that a failure leaves no run behind.
+set lanes 2
+proc simulate_all {runs} {
+    global lanes
+    set pending  $runs
+    set ::running 0
+    set ::failures {}
+    while {[llength $pending] > 0 || $::running > 0} {
+        while {[llength $pending] > 0 && $::running < $lanes} {
+            set pending [lassign $pending key deck expected]
+            set log  [open [file rootname $deck].log w]
+            set pipe [open [list | ngspice -b $deck 2>@1] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list deck_output $pipe $log $deck]
+            incr ::running
+        }
+        vwait ::running
+    }
+    if {[llength $::failures] > 0} { fail [join $::failures "; "] }
+    set results [dict create]
+    foreach {key deck expected} $runs {
+        dict set results $key [figures_of $deck $expected]
+    }
+    return $results
+}
+
+# Copies a running deck's output to its log and counts the deck as ended
+# at the end of its output.
+proc deck_output {pipe log deck} {
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} { return }
+    close $log
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        lappend ::failures "ngspice failed on [file tail $deck]: $message"
+    }
+    incr ::running -1
+}
+
 # ------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------
+# The limiter and carrier-detect runs take most of the time and start
+# first; the transistor td run needs no parameter and runs beside them.
 set ramp_figures {slope_v_per_ns start_ns cross_ns comp_ns clear_ns}
-set ramp10 [simulate [compose $root/model/char_ramp.sp ramp10 {{.param range = 0} {.param range = 0}}] $ramp_figures]
-set ramp5  [simulate [compose $root/model/char_ramp.sp ramp5  {{.param range = 0} {.param range = 1}}] $ramp_figures]
-set latch  [simulate [compose $root/model/char_latch.sp latch] {set_ns release_ns latch_ns reset_ns cq_ns}]
-set regen  [simulate [compose $root/model/char_regen.sp regen] {rise_ns_10e6 fall_ns_10e6 rise_ns_5e6 fall_ns_5e6}]
-set detect [simulate [compose $root/model/char_cd.sp cd] {cd_rise_ns cd_fall_ns cd_peak_v}]
 source [file join $root tools step_fit.tcl]
 set reads  [lmap t $step_fit::read_ns {format ramp%g_v $t}]
-set steps  {}
+set runs [list \
+    regen     [compose $root/model/char_regen.sp regen] {rise_ns_10e6 fall_ns_10e6 rise_ns_5e6 fall_ns_5e6} \
+    detect    [compose $root/model/char_cd.sp cd] {cd_rise_ns cd_fall_ns cd_peak_v} \
+    circuit   [compose $root/benches/td.sp td] {td10_ns td5_ns} \
+    ramp10    [compose $root/model/char_ramp.sp ramp10 {{.param range = 0} {.param range = 0}}] $ramp_figures \
+    ramp5     [compose $root/model/char_ramp.sp ramp5  {{.param range = 0} {.param range = 1}}] $ramp_figures \
+    latch     [compose $root/model/char_latch.sp latch] {set_ns release_ns latch_ns reset_ns cq_ns}]
 foreach name {none step} time [list 1 [format %gn $step_fit::step_ns]] {
-    dict set steps $name [simulate [compose $root/model/char_step.sp step_$name [list {.param tstep = 1} ".param tstep = $time"]] \
-        [list step_v release_ns {*}$reads]]
+    lappend runs step_$name \
+        [compose $root/model/char_step.sp step_$name [list {.param tstep = 1} ".param tstep = $time"]] \
+        [list step_v release_ns {*}$reads]
 }
+set results [simulate_all $runs]
+foreach name {regen detect circuit ramp10 ramp5 latch} {
+    set $name [dict get $results $name]
+}
+set steps [dict create none [dict get $results step_none] step [dict get $results step_step]]
 
 # ------------------------------------------------------------------
 # Parameters
@@ -200,8 +248,6 @@ foreach line [split [read_file $log] \n] {
 foreach name {td10_ns td5_ns} {
     if {![dict exists $model $name] || [dict get $model $name] <= 0} { fail "tb_td gave no $name" }
 }
-
-set circuit [simulate [compose $root/benches/td.sp td] {td10_ns td5_ns}]
 
 # ------------------------------------------------------------------
 # Figures
