@@ -195,13 +195,13 @@ The release of the clear comes at least one set-path delay before the
 first ``clk`` edge, and the flow times it as recovery (section 10.4).
 
 The threshold and delays below are the model's block runs (model/char_cd.sp
-in ``signoff sim signoff/fskd.toml model`` at e80d50a, limiter and Schmitt
-trigger extracted, carrier detect from its schematic). The threshold is the
+in the model bench of the clean-clone CI run at 3acb6e6, limiter and
+Schmitt trigger extracted, carrier detect from its schematic). The threshold is the
 peak of a slowly growing 10 MHz carrier at which ``cd`` rises. It lies
 above the limiter's input noise (about 170 uV rms at fast, section 11) plus
 its offset (about 5.5 mV at 3 sigma).
 
-.. list-table:: Carrier detect (model block runs at e80d50a)
+.. list-table:: Carrier detect (model block runs, CI run at 3acb6e6)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -236,7 +236,7 @@ The table gives every row of the specification at each corner. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and MIM at wcs) and
 fast (ff, 1.32 V, 85 C, resistors and MIM at bcs). The figures come from
 ``make test`` (``signoff run signoff/fskd.toml``) in the clean-clone CI run
-at b258a36. Td comes from 30 fixed-seed mismatch samples at each corner, and
+at 3acb6e6. Td comes from 30 fixed-seed mismatch samples at each corner, and
 its range over the samples is given. The last column gives what was
 simulated: "extracted" means the limiter, the Schmitt trigger, the delay
 element, the comparator and the bias from their extractions with the
@@ -432,31 +432,32 @@ at 5 ns or more.
      - slow
      - fast
    * - demod, misaligned start, clean supply
-     - 24.2 ns
-     - 12.5 ns
-     - 13.0 ns
+     - 24.45 ns
+     - 12.45 ns
+     - 13.00 ns
    * - ber5m, 5 Mbps with ripple
-     - 23.1 ns
-     - 11.2 ns
-     - 11.4 ns
+     - 22.89 ns
+     - 10.98 ns
+     - 11.49 ns
    * - ber2m5, 2.5 Mbps with ripple
-     - 46.7 ns
-     - 24.1 ns
-     - 21.0 ns
+     - 46.96 ns
+     - 23.50 ns
+     - 20.96 ns
 
-The faster comparator shortened Td10 at slow by about 2.7 ns, which
-raised the least margins at slow (ber5m from 8.9 to 11.2 ns); at fast
-they fell by 1.5 to 2.1 ns, because Td moves towards the preceding
-``ckin`` edge there. ber2m5's margin at slow (35.8 ns before the range
-delay, 21.4 ns with it at 77529f8) is 24.1 ns. Every margin stays well
-above the 5 ns of its own row.
+Against the CI run at 4e0913f, where the limiter and Schmitt trigger were
+on their schematics and there was no carrier detect (23.1, 11.2 and
+11.4 ns for ber5m, 46.7, 24.1 and 21.0 ns for ber2m5), the drawn front end
+moved the least margins by 0.6 ns at most. Every margin stays well above
+the 5 ns of its own row.
 
 In demod the carrier enters on a negative half-wave 50 ns before a mid-bit
 edge of six idle 0-bits, so the monoflop fires on mid-bit edges until the
 preamble realigns it. The first preamble 1-bit got no clock at every corner.
 
-The plot gives the nominal figures of the CI run and the ten mismatch
-samples of each corner from section 8 (``tclsh tools/plots.tcl``).
+The plot gives the nominal figures of the CI run at 4e0913f and the ten
+mismatch samples of each corner from section 8 (``tclsh tools/plots.tcl``
+at 4e0913f, limiter and Schmitt trigger on their schematics); it was not
+made again with the front end drawn.
 
 .. image:: sampling_margin.png
    :width: 600
@@ -464,11 +465,11 @@ samples of each corner from section 8 (``tclsh tools/plots.tcl``).
 5. Block figures
 ================
 
-The table gives the own rows of the blocks from the same run. The duty
-cycles come from 30 fixed-seed samples at each corner, and the range over
-the samples is given.
+The table gives the own rows of the blocks from the same run, with the
+limiter and Schmitt trigger extracted. The duty cycles come from 30
+fixed-seed samples at each corner, and the range over the samples is given.
 
-.. list-table:: Block figures (schematic)
+.. list-table:: Block figures (extracted, CI run at 3acb6e6)
    :header-rows: 1
    :widths: 34 16 16 16 16
 
@@ -479,29 +480,29 @@ the samples is given.
      - fast
    * - ckin duty at 10 MHz
      - at least 48 %
-     - 48.67 to 51.11 %
-     - 48.87 to 51.27 %
-     - 48.47 to 51.00 %
+     - 48.46 to 51.00 %
+     - 48.75 to 51.16 %
+     - 48.04 to 50.92 %
    * - ckin duty at 5 MHz
      - 42 to 53.5 %
-     - 48.82 to 51.17 %
-     - 48.90 to 51.18 %
-     - 48.70 to 51.14 %
+     - 48.45 to 51.06 %
+     - 48.64 to 51.05 %
+     - 48.15 to 51.06 %
    * - ckin duty at 2.5 MHz
      - at most 52.5 %
-     - 48.89 to 51.19 %
-     - 48.94 to 51.20 %
-     - 48.77 to 51.17 %
+     - 48.40 to 51.11 %
+     - 48.51 to 51.10 %
+     - 48.15 to 51.08 %
    * - Rise minus fall delay
      - -0.5 to 0.5 ns
-     - -0.11 ns
-     - -0.26 ns
-     - 0.13 ns
+     - -0.04 ns
+     - -0.15 ns
+     - 0.16 ns
    * - Largest ckin edge move under ripple
      - at most 0.5 ns
-     - 0.26 ns
-     - 0.33 ns
-     - 0.25 ns
+     - 0.38 ns
+     - 0.49 ns
+     - 0.24 ns
    * - Extra ckin edges under ripple
      - 0
      - 0
@@ -519,7 +520,7 @@ the samples is given.
      - 100 %
 
 The limiter's input-referred offset, taken from the spread of the 10 MHz
-duty over the 30 samples of the drawn limiter (CI run at b258a36, offset
+duty over the 30 samples of the drawn limiter (CI run at 3acb6e6, offset
 = 100 mV sin(pi (0.5 - duty))), is 1.77, 1.72 and 1.96 mV at one sigma at
 tt, slow and fast, or 5.2 to 5.9 mV at 3 sigma, against 3 mV in the edge
 budget (failure note 3.7). The duty rows hold with it.
@@ -773,9 +774,11 @@ the same fingers, units and segments.
 A first floorplan ran every stage net across the whole row and put 12 to
 19 fF on each stage node, which slowed the limiter by 3 ns and let the
 ripple move ``ckin`` edges by more than 0.5 ns (failure note 8.1). The
-wiring below is from Magic's extraction of the GDS at e80d50a.
+wiring below is from Magic's extraction of the GDS that
+layout/fskd_limiter.tcl draws; it was read before the script was committed
+in c6f6f86, and the script is unchanged since.
 
-.. list-table:: Extracted wiring of the limiter (e80d50a)
+.. list-table:: Extracted wiring of the limiter
    :header-rows: 1
    :widths: 40 20
 
@@ -801,7 +804,7 @@ to the lim crossing with a 10 MHz carrier of 100 mV peak, the mean of both
 edges. Its bounds are the schematic's figure with room, because the plan
 gives the limiter's delay no budget of its own.
 
-.. list-table:: Limiter alone (extracted, CI run at b258a36)
+.. list-table:: Limiter alone (extracted, CI run at 3acb6e6)
    :header-rows: 1
    :widths: 34 18 16 16 16
 
@@ -834,7 +837,7 @@ input ramped over 2 us and the output loaded as ``ckin`` is in fskd_top.
 The bounds keep at least 15 % of vdd of hysteresis, a third of which is
 four times the ripple's glitch on a settled ``lim``.
 
-.. list-table:: Schmitt trigger alone (extracted, CI run at b258a36)
+.. list-table:: Schmitt trigger alone (extracted, CI run at 3acb6e6)
    :header-rows: 1
    :widths: 34 18 16 16 16
 
@@ -1042,6 +1045,11 @@ and ``make test`` prints it.
      - the input-range and ripple sweeps to failure are built (``make
        sweep-carrier``, ``make sweep-ripple``), but only the ber5m carrier
        sweep has run on the final circuit (section 12)
+   * - ci_wall_time
+     - the clean-clone CI run at 3acb6e6 took 2130 s (35.5 minutes) on 8
+       cores against an aim of 30 minutes; its rows are CPU-bound, and two
+       recorded attempts (failure notes 7.11 and 9.2) cut it from 55
+       minutes without judging less
 
 Two figures miss a goal that gates nothing. The 1 % stretch goal of the
 supply step is missed at every corner on the 10 MHz range and at slow

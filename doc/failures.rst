@@ -646,3 +646,17 @@ its fix. Figures are from schematic runs at the corner named.
    which took the model bench at tt from 516 s to 205 s with every figure
    printed as before; and make test runs the five block sign-offs, the
    rule measure and the own tests beside the whole circuit's sign-off.
+   The clean-clone CI run at 3acb6e6 then took 2130 s: 1701 s of rows,
+   416 s of faults, and the block sign-offs ended within its first 75 s.
+   Every figure equals that of the run of c6f6f86 above within 0.05 ns on the
+   sampling margins; over all 30 cd_quiet samples the clk and data counts
+   stayed 0 and the highest cd level went from 0.0722 to 0.0727 % of vdd.
+   The rows stay CPU-bound at about 7.5 busy cores, led by the 90 td runs,
+   the 90 duty runs and the 30 cd_quiet runs, so the 30-minute aim is
+   still missed by 5.5 minutes. What is left would judge less (fewer
+   samples, a shorter noise stretch) or loosen the solver of the td and
+   duty rows, whose 0.1 ns step keeps a td sample at a crossing running
+   (note 4.5) and the duty row 0.04 % inside its bound at fast; a
+   relative tolerance of 1e-3 instead of 1e-4 cut a ber2m5 run by only
+   17 % (938 s against 1116 to 1140 s at slow, 0.1 ns, margin 23.49
+   against 23.50 ns), and was not taken.

@@ -30,7 +30,7 @@ stimulation microsystems" (Journal of Zhejiang University SCIENCE A, 2006), Meth
 ## 1. Results
 
 The table gives the worst figure over the tt, slow and fast corners for every row of the specification. The
-figures come from `make test` (`signoff run signoff/fskd.toml`) in the clean-clone CI run at b258a36. The limiter,
+figures come from `make test` (`signoff run signoff/fskd.toml`) in the clean-clone CI run at 3acb6e6. The limiter,
 Schmitt trigger, delay element, comparator and bias are drawn and simulated from their extractions, and the carrier
 detect, monoflop and flip-flop from their schematics with estimated wire loads. Td comes from 30 fixed-seed
 mismatch samples a corner. doc/datasheet.rst has every corner, the crossings and the mismatch runs.
@@ -97,7 +97,7 @@ Two commands cover the normal work. Both run from the repository's root.
 | command     | what it does |
 |-------------|--------------|
 | `make demo` | simulates the whole circuit at tt on the demod pattern, prints its bit errors and plots carrier, `ckin`, `clk` and `data` into doc/demod_tt.png |
-| `make test` | what CI runs: the layout of the five drawn blocks, the rule measure on them, the project's own tests, `signoff run` on each drawn block's configuration and on signoff/fskd.toml, then the pending list |
+| `make test` | what CI runs: the layout of the five drawn blocks, then side by side the rule measure on them, the project's own tests, `signoff run` on each drawn block's configuration and on signoff/fskd.toml, then the pending list |
 
 The runs outside CI are make targets as well.
 
@@ -136,9 +136,13 @@ records. The sign-off plants five faults: a flip-flop clocked on
 the wrong edge (caught by demod), a C2 unit wired to vss in the layout (caught by LVS), a reset switch drawn with
 a 16 um channel (caught by the model row), a frame that ends one word late and a word logic that ignores the carrier
 detect's clear (both caught by the logic testbench). CI's wall time is
-recorded below. The run at b258a36 took 55 minutes, against an aim of 30 and 27 minutes at 4e0913f. It is the
-first with the carrier-detect rows (cd_quiet with 10 samples at each corner) and with the limiter and Schmitt
-trigger extracted in every bench. Where the time went was not broken down, and no run has been shortened for it yet.
+recorded below. The run at 3acb6e6 took 2130 s (35.5 minutes) against an aim of 30: 1701 s of rows and 416 s of
+planted faults in signoff/fskd.toml, with the block sign-offs, the rule measure and the own tests beside it. The run
+before it, of the front-end sources before they were committed in c6f6f86, took 55 minutes; doc/failures.rst
+note 9.2 breaks that time down and lists the cuts, none of which judges less: the carrier's phase as a
+behavioural source, which let ber2m5 take 0.2 ns steps (note 9.1), cd_quiet at the 1 ns step of its noise source,
+the model bench's decks two at a time, and the block sign-offs run beside the whole circuit's. The aim is still
+missed by 5.5 minutes (pending list, `ci_wall_time`).
 
 | run                                           | machine | wall time      |
 |-----------------------------------------------|---------|----------------|
@@ -150,7 +154,8 @@ trigger extracted in every bench. Where the time went was not broken down, and n
 | `.ci/run` on a clean clone at dc8ca7d, comparator and bias drawn, all four configurations SIGNOFF PASS | 8 cores, alone | 1580 s (26 min) |
 | `.ci/run` on a clean clone at 77529f8, start-up device in the bias, all four configurations SIGNOFF PASS | 8 cores, alone | 1559 s (26 min) |
 | `.ci/run` on a clean clone at 4e0913f, comparator with six tail units and a 10u/0.5u pair, all four configurations SIGNOFF PASS | 8 cores, alone | 1595 s (27 min) |
-| `.ci/run` on a clean clone at b258a36, limiter and Schmitt trigger drawn, carrier detect, all six configurations SIGNOFF PASS, 88 own tests passed | 8 cores, alone | 3308 s (55 min) |
+| `.ci/run` on a clean clone of the sources of c6f6f86 before they were committed, limiter and Schmitt trigger drawn, carrier detect, all six configurations SIGNOFF PASS, 88 own tests passed | 8 cores, alone | 3308 s (55 min) |
+| `.ci/run` on a clean clone at 3acb6e6, the cuts of failure note 9.2, all six configurations SIGNOFF PASS, 89 own tests passed | 8 cores, alone | 2130 s (36 min) |
 
 The first two runs were of the first cut with every block on its schematic. The third adds the layout, its DRC,
 LVS and extracted benches, the duty rows with 30 samples at each corner and two planted faults. It ended with
@@ -164,8 +169,14 @@ ber5m, demod and power at a 0.2 ns largest time step (ber2m5 stays at 0.1 ns, do
 tests passed, and fskd_delay, fskd_comp, fskd_bias and fskd ended with SIGNOFF PASS while the pending list names
 the open items. The seventh adds the bias's start-up device, with the same counts and verdicts. The eighth has the
 comparator with six tail units and a 10u/0.5u pair and the arrays at 12.06 um units, with the same counts and
-verdicts, and its figures are those that this README and the datasheet give. The commit after it changes only the
-datasheet, the README and two plots.
+verdicts. The commit after it changes only the
+datasheet, the README and two plots. The ninth adds the drawn limiter and Schmitt trigger with their own
+configurations, the carrier detect with its rows and the fault cd_clear_ignored: 88 own tests passed, and all six
+configurations ended with SIGNOFF PASS. The tenth has the cuts of failure note 9.2 and one more test of the sweep
+summary: 89 own tests passed, and all six configurations ended with SIGNOFF PASS (35 of 35 spec items and 4 of 4
+faults on signoff/fskd.toml); its
+figures equal those of the ninth within 0.05 ns on the sampling margins, and they are the figures that this
+README and the datasheet give.
 
 ## 5. Files
 
@@ -174,9 +185,9 @@ The repository is laid out as follows.
 | folder     | contents |
 |------------|----------|
 | cells/     | one hand-written subcircuit a file, and fskd_top, which benches include |
-| layout/    | the Magic scripts that draw fskd_delay, fskd_comp and fskd_bias, their shared drawing procedures, the resistor-layer step and the plot |
+| layout/    | the Magic scripts that draw fskd_delay, fskd_comp, fskd_bias, fskd_limiter and fskd_schmitt, their shared drawing procedures, the resistor-layer step and the plot |
 | benches/   | ngspice testbenches, the whole-circuit fixture and the timer fixture that they share |
-| tools/     | stimulus generator, bit counter, rule measure, model bench, long model records, logic and flow scripts, noise summary, plots and the supply-step variant runs (step_cause.tcl) |
+| tools/     | stimulus generator, bit counter, rule measure, model bench, long model records, logic and flow scripts, noise summary, plots, the sweep summary (sweep.tcl) and the supply-step variant runs (step_cause.tcl) |
 | model/     | the real-number model, its block-run decks and its testbenches |
 | rtl/       | the word logic |
 | flow/      | the ORFS configuration and constraints of the word logic |
@@ -184,4 +195,5 @@ The repository is laid out as follows.
 | tests/     | the own tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/   | the configurations of the whole circuit and of each drawn block, the locked limits and the pending list |
 | crossings/ | the configuration of the passive crossings, run outside CI |
+| sweeps/    | the configuration of the carrier and ripple sweeps to failure, run outside CI |
 | doc/       | datasheet, design review table and failure notes |
