@@ -28,21 +28,21 @@ XMDP2  ckd_n   ckd     vdd  vdd  sg13_lv_pmos w=0.6u  l=1u
 * cd is latched while ckin is low and held while it is high, so a cd edge
 * never lands inside a set pulse. The latch closes on ckin one inverter
 * ahead of ck, which starts the pulse.
-XMGP1  gp1     cd      vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMGP2  en_n    ckin    gp1  vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMGN1  en_n    ck_n    gn1  vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMGN2  gn1     cd      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMGN3  en      en_n    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMGP3  en      en_n    vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMGP1  gp1     cd      vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u  $ minimum length, twice the NMOS width
+XMGP2  en_n    ckin    gp1  vdd  sg13_lv_pmos w=0.6u  l=0.13u  $ as XMGP1, in series with it
+XMGN1  en_n    ck_n    gn1  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ minimum: en_n drives one inverter
+XMGN2  gn1     cd      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ as XMGN1, in series with it
+XMGN3  en      en_n    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ minimum: en drives two gates and the keeper
+XMGP3  en      en_n    vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u  $ twice XMGN3 for equal edges
 
 * keeper, on while ckin is high
 * Uneven keeper sizes steer the operating point to en high, so it never
 * starts on its metastable point. Every rising ckin edge follows a low
 * phase, which loads cd before the first set pulse.
 XMKP1  kp1     en      vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak: idle skew
-XMKP2  en_n    ck_n    kp1  vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMKP2  en_n    ck_n    kp1  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ as XMKP1, in series with it
 XMKN1  en_n    ckin    kn1  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ strong: idle skew
-XMKN2  kn1     en      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMKN2  kn1     en      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ as XMKN1, in series with it
 
 * ------------------------------------------------------------------
 * Set pulse
