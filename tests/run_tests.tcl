@@ -67,10 +67,12 @@ set generators [list \
 set passed 0
 set failed 0
 unset -nocomplain env(SIGNOFF_VDD)
-foreach {name arguments exit_code text} $tests {
-    set options [dict merge [list -stimulus $stimulus -vdd 1.2] $arguments]
+# Runs a command and counts it passed when it exits with EXIT_CODE and
+# its output holds TEXT.
+proc expect {name command exit_code text} {
+    global passed failed
     set status 0
-    if {[catch {exec tclsh $counter {*}$options 2>@1} output options_out]} {
+    if {[catch {exec {*}$command 2>@1} output options_out]} {
         set status [lindex [dict get $options_out -errorcode] end]
         if {![string is integer -strict $status]} {
             set status 99
@@ -83,6 +85,11 @@ foreach {name arguments exit_code text} $tests {
         incr failed
         puts "FAIL $name: exit $status, output: [string trim $output]"
     }
+}
+
+foreach {name arguments exit_code text} $tests {
+    set options [dict merge [list -stimulus $stimulus -vdd 1.2] $arguments]
+    expect $name [list tclsh $counter {*}$options] $exit_code $text
 }
 foreach {name committed command generated} $generators {
     if {[catch {exec {*}$command 2>@1} output]} {
@@ -157,21 +164,9 @@ set record_cases {
     absent       absent    1 {cannot read the parameters}
 }
 foreach {name params exit_code text} $record_cases {
-    set status 0
-    if {[catch {exec tclsh tools/model_ber.tcl record -params tests/cases/model_ber/$params.svh \
-            -bit-ns 200 -range 0 -bits 511 -vstep 0 -out build/tests/model_ber_$name 2>@1} output options_out]} {
-        set status [lindex [dict get $options_out -errorcode] end]
-        if {![string is integer -strict $status]} {
-            set status 99
-        }
-    }
-    if {$status == $exit_code && [string first [subst -nocommands -novariables $text] $output] >= 0} {
-        incr passed
-        puts "PASS model_record_$name"
-    } else {
-        incr failed
-        puts "FAIL model_record_$name: exit $status, output: [string trim $output]"
-    }
+    expect model_record_$name [list tclsh tools/model_ber.tcl record -params tests/cases/model_ber/$params.svh \
+        -bit-ns 200 -range 0 -bits 511 -vstep 0 -out build/tests/model_ber_$name] \
+        $exit_code [subst -nocommands -novariables $text]
 }
 
 # ------------------------------------------------------------------
@@ -230,20 +225,7 @@ set sweep_cases [list \
     sweep_no_vstep  ripple  carrier.log          1 "a ripple record without vstep" \
 ]
 foreach {name kind log exit_code text} $sweep_cases {
-    set status 0
-    if {[catch {exec tclsh tools/sweep.tcl -kind $kind tests/cases/sweep/$log 2>@1} output options_out]} {
-        set status [lindex [dict get $options_out -errorcode] end]
-        if {![string is integer -strict $status]} {
-            set status 99
-        }
-    }
-    if {$status == $exit_code && [string first $text $output] >= 0} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: exit $status, output: [string trim $output]"
-    }
+    expect $name [list tclsh tools/sweep.tcl -kind $kind tests/cases/sweep/$log] $exit_code $text
 }
 
 # ------------------------------------------------------------------
