@@ -22,8 +22,11 @@ vrange  range_5m 0  {vdd}
 
 .save v(clk) v(data) v(xdut.ckin) v(vdd) v(rf_in) v(xdut.xlimiter.inp) v(xdut.xlimiter.inn)
 * Largest step 0.2 ns, as in ber5m: bit errors and margins equal those
-* at 0.1 ns (failure notes 7.11 and 9.1).
-.tran 0.5n 28100n 0 0.2n
+* at 0.1 ns (failure notes 7.11 and 9.1). A run that stops on a time step
+* too small at a corner of the supply's pulse is run again with
+* --at tmax=0.1n (failure note 9.3).
+.param tmax = 0.2n
+.tran 0.5n 28100n 0 {tmax}
 
 * ------------------------------------------------------------------
 * Input stress

@@ -612,9 +612,9 @@ its fix. Figures are from schematic runs at the corner named.
    through 1 kOhm it stopped again at 6.5 us, now on vload's branch. Both
    times are corners of the phase source, which was a PWL voltage source
    with a corner every 400 ns (100 + 400 k ns), and so is the stop near
-   7 us of note 7.11: ngspice sets a breakpoint at every corner, and a
-   step that ends a hair short of one is left with a remainder far below
-   its smallest step. The phase is now a behavioural source's pwl() of
+   7 us of note 7.11: ngspice sets a breakpoint at every corner and
+   restarts its integration there, and at these corners no step down to
+   its smallest converged. The phase is now a behavioural source's pwl() of
    time, which sets no breakpoints (tools/fskd_stim.tcl). At 0.2 ns the
    ber2m5 bench then ran through at tt, slow and fast with no bit error
    and margins of 46.96, 23.50 and 20.96 ns against 46.98, 23.50 and
@@ -623,7 +623,9 @@ its fix. Figures are from schematic runs at the corner named.
    -j 1`` on the tree of this change, five blocks extracted). Over
    the first 6.9 us at tt the ckin edges of the two runs agree within
    0.09 ns and the clk edges within 0.12 ns. ber2m5 and sweep2m5 now take
-   0.2 ns steps at most, as ber5m, demod and power do.
+   0.2 ns steps at most, as ber5m, demod and power do. The supply's pulse
+   sources still set breakpoints, and note 9.3 gives two sweep runs that
+   stopped at one of them.
 
 9.2 Sign-off at 55 minutes
    The clean-clone CI run at b258a36 took 3308 s. A run of ``signoff run
@@ -660,3 +662,17 @@ its fix. Figures are from schematic runs at the corner named.
    relative tolerance of 1e-3 instead of 1e-4 cut a ber2m5 run by only
    17 % (938 s against 1116 to 1140 s at slow, 0.1 ns, margin 23.49
    against 23.50 ns), and was not taken.
+
+9.3 Time step too small at a corner of the supply pulse
+   In ``make sweep-carrier`` at 3acb6e6, two of the nine sweep2m5 runs at
+   fast, with carriers of 50 and 800 mV peak, stopped with "timestep too
+   small" at 7.5025 us, the time step at 2.5e-22 s and the trouble on
+   vrange's branch. That time is a corner of the supply's pulse source,
+   the start of a falling edge (185.5 + 271 k ns), so the behavioural
+   phase of note 9.1 removed only one source of breakpoints. The other
+   25 runs and the three ber2m5 runs of CI ran through at 0.2 ns.
+   sweep2m5 now takes its largest step from the parameter tmax, 0.2 ns
+   unless given, and the two runs were made again with ``--at
+   tmax=0.1n`` (datasheet section 12). ber2m5 keeps 0.2 ns: a stop there
+   fails CI and cannot pass unseen.
+

@@ -9,9 +9,9 @@
 #
 # The phase is a behavioural source's pwl() of time rather than a PWL
 # voltage source, because ngspice sets a breakpoint at every corner of a
-# PWL source, and at 0.2 ns largest step a step that ends a hair short of
-# a corner stopped whole-circuit runs with "timestep too small" (failure
-# note 9.1). A behavioural source sets no breakpoints.
+# PWL source, and at a 0.2 ns largest step whole-circuit runs stopped at
+# such corners with "timestep too small" (failure note 9.1). A
+# behavioural source sets no breakpoints.
 #
 # Idle 0-bits ahead of the preamble make the monoflop start misaligned.
 # The phase holds at pi, where the carrier is 0 V, and starts to move a
