@@ -1041,10 +1041,6 @@ and ``make test`` prints it.
        keeping all four as wide needs no range delay and about 2 ns less
        Td10 spread; three recorded attempts did not reach it (failure
        notes 7.10, 7.14 and 7.16)
-   * - DR-21
-     - the input-range and ripple sweeps to failure are built (``make
-       sweep-carrier``, ``make sweep-ripple``), but only the ber5m carrier
-       sweep has run on the final circuit (section 12)
    * - ci_wall_time
      - the clean-clone CI run at 3acb6e6 took 2130 s (35.5 minutes) on 8
        cores against an aim of 30 minutes; its rows are CPU-bound, and two
@@ -1443,53 +1439,240 @@ slow and fast (section 3.3), with the bias's start-up device in place.
 ``make sweep-carrier`` runs the ber5m and ber2m5 patterns at tt, slow and
 fast with carriers of 10 to 800 mV peak from 1 kOhm, and ``make
 sweep-ripple`` runs them at 100 mV with square ripple of 60 to 240 mV,
-kept inside 1.08 to 1.32 V. Every run's bit errors, least sampling margin
-and largest device voltage are recorded, failures too, and
-tools/sweep.tcl reads the range from 100 mV to the first failure on each
-side. The largest device voltage bounds what the carrier puts across the
-input pair and its coupling caps: the higher of the gates' peak, vdd less
-their lowest point and the voltage across each cap, measured in the same
-run. No input clamp is fitted.
+kept inside 1.08 to 1.32 V: up from 1.2 V to at most 120 mV at tt, up
+from 1.08 V at slow and down from 1.32 V at fast. Every run's bit errors,
+least sampling margin and largest device voltage are recorded, failures
+too, and tools/sweep.tcl reads the range from 100 mV to the first failure
+on each side. The largest device voltage bounds what the carrier puts
+across the input pair and its coupling caps: the higher of the gates'
+peak, vdd less their lowest point and the voltage across each cap,
+measured in the same run. No input clamp is fitted.
 
-The table gives the ber5m pattern at every corner, from the sweep5m
-runs of ``make sweep-carrier`` (``make
-build/sweep/carrier.sweep5m.CORNER.log`` with ``JOBS=2`` at tt and 3 at slow and fast
-at cb63633, whose circuits are those of b258a36, five blocks extracted,
-outside CI). Each range ends at a failure on both sides.
+The figures are those of ``make sweep-carrier`` and ``make sweep-ripple``
+at 3acb6e6 (five blocks extracted, outside CI; ``JOBS=3`` for the three
+ber2m5 carrier sweeps and ``JOBS=2`` for the others). Two ber2m5 runs at
+fast, at 50 and 800 mV, stopped with a time step too small at a corner of
+the supply's pulse and were made again with a 0.1 ns largest step
+(``signoff sim sweeps/fskd_sweeps.toml sweep2m5 --corner fast --at
+peak=0.05,0.8 --at tmax=0.1n`` at 62388a3, failure note 9.3); the tables
+mark them. Each range ends at a failure on both sides.
 
-.. list-table:: Carrier peak with every bit right, ber5m pattern
+.. list-table:: Carrier peak with every bit right
    :header-rows: 1
-   :widths: 16 24 30 30
+   :widths: 12 14 20 26 28
 
    * - Corner
+     - Pattern
      - Every bit right
      - Below the range
      - Above the range
    * - tt
+     - ber5m
      - 20 to 400 mV
-     - 10 mV: no bit counted
+     - 10 mV: no bit count
+     - 800 mV: 1.53 V across a device
+   * - tt
+     - ber2m5
+     - 20 to 400 mV
+     - 10 mV: no bit count
      - 800 mV: 1.53 V across a device
    * - slow
+     - ber5m
      - 20 to 400 mV
      - 10 mV: 41 bit errors
      - 800 mV: 1.38 V across a device
+   * - slow
+     - ber2m5
+     - 20 to 400 mV
+     - 10 mV: 37 bit errors
+     - 800 mV: 1.38 V across a device
    * - fast
+     - ber5m
      - 35 to 400 mV
      - 20 mV: 40 bit errors
      - 800 mV: 1.62 V across a device
+   * - fast
+     - ber2m5
+     - 35 to 400 mV
+     - 20 mV: 52 bit errors
+     - 800 mV: 1.62 V across a device
 
-Inside the range the least sampling margin is 22.56 ns at tt, 10.52 ns
-at slow and 11.12 ns at fast. At 10 mV, tt and fast, the bench gave no bit
-with both a sampling edge and a ``ckin`` edge, so the run failed without a
-count. The carrier detect's threshold from the model's block runs, 14.6,
-11.6 and 22.6 mV at tt, slow and fast (section 3.4), lies below the
-smallest carrier with every bit right at each corner.
+Inside the ranges the least sampling margin is 22.56, 10.52 and 11.12 ns
+at tt, slow and fast with the ber5m pattern and 46.57, 22.82 and 20.47 ns
+with ber2m5. "No bit count" means that no bit had both a sampling edge
+and a ``ckin`` edge, so the run failed without a count. Above the range
+every bit was still right at 800 mV; the range ends there because a
+device sees more than the 1.32 V rating. The carrier detect's threshold
+from the model's block runs, 14.6, 11.6 and 22.6 mV at tt, slow and fast
+(section 3.4), lies below the smallest carrier with every bit right at
+each corner, 20, 20 and 35 mV.
 
-With the ber5m pattern and a 100 mV carrier no bit failed up to 240 mV of
-ripple at slow (1.08 to 1.32 V) and at fast (1.32 down to 1.08 V), the
-largest inside the supply range. The least margin falls from 11.43 to
-8.54 ns at slow and from 12.00 to 9.63 ns at fast between 60 and 240 mV
-(the sweep5m runs of ``make sweep-ripple`` at 381f263, ``JOBS=3``, five
-blocks extracted, outside CI). The ripple sweep at tt and both sweeps of
-the ber2m5 pattern were not run in this release, so DR-21 stays in the
-pending list.
+With a 100 mV carrier no bit failed with the ber5m pattern up to the
+largest ripple inside the supply range: 120 mV at tt, 240 mV at slow and
+fast. The least margin falls from 11.43 to 8.53 ns at slow and from 12.00
+to 9.63 ns at fast between 60 and 240 mV. With the ber2m5 pattern no bit
+failed up to 120 mV at tt and 240 mV at slow; at fast bits first fail at
+200 mV of ripple (8 bit errors, 10 at 240 mV), twice the ripple of the
+specification. The failed bits are counted windows with no ``clk`` pulse
+(three such windows at 200 mV, read from the run's record), while the
+least margin of the clocked bits stays at 19.44 ns; why the monoflop
+missed those edges was not examined.
+
+The tables below give every run: its bit errors, with the least sampling
+margin where no bit failed, and the largest voltage across a device.
+
+.. list-table:: Carrier peak sweep, ber5m pattern, 5 Mbps: bit errors or least margin, largest device voltage
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Peak
+     - tt
+     - slow
+     - fast
+   * - 10 mV
+     - no bit count
+     - 41 errors, 0.63 V
+     - no bit count
+   * - 20 mV
+     - 0, 22.56 ns, 0.81 V
+     - 0, 10.61 ns, 0.64 V
+     - 40 errors, 0.95 V
+   * - 35 mV
+     - 0, 23.00 ns, 0.83 V
+     - 0, 10.96 ns, 0.65 V
+     - 0, 11.12 ns, 0.96 V
+   * - 50 mV
+     - 0, 22.58 ns, 0.84 V
+     - 0, 10.52 ns, 0.67 V
+     - 0, 11.24 ns, 0.98 V
+   * - 70 mV
+     - 0, 23.02 ns, 0.86 V
+     - 0, 10.73 ns, 0.69 V
+     - 0, 11.50 ns, 0.99 V
+   * - 100 mV
+     - 0, 22.89 ns, 0.89 V
+     - 0, 10.98 ns, 0.72 V
+     - 0, 11.49 ns, 1.02 V
+   * - 200 mV
+     - 0, 23.02 ns, 0.98 V
+     - 0, 11.02 ns, 0.81 V
+     - 0, 11.50 ns, 1.11 V
+   * - 400 mV
+     - 0, 23.52 ns, 1.17 V
+     - 0, 11.56 ns, 1.00 V
+     - 0, 11.50 ns, 1.27 V
+   * - 800 mV
+     - 0, 23.16 ns, 1.53 V
+     - 0, 11.63 ns, 1.38 V
+     - 0, 11.08 ns, 1.62 V
+
+.. list-table:: Carrier peak sweep, ber2m5 pattern, 2.5 Mbps: bit errors or least margin, largest device voltage
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Peak
+     - tt
+     - slow
+     - fast
+   * - 10 mV
+     - no bit count
+     - 37 errors, 0.63 V
+     - no bit count
+   * - 20 mV
+     - 0, 46.57 ns, 0.81 V
+     - 0, 22.82 ns, 0.64 V
+     - 52 errors, 0.95 V
+   * - 35 mV
+     - 0, 46.57 ns, 0.83 V
+     - 0, 23.04 ns, 0.66 V
+     - 0, 20.96 ns, 0.96 V
+   * - 50 mV
+     - 0, 46.88 ns, 0.84 V
+     - 0, 23.00 ns, 0.67 V
+     - 0, 20.47 ns, 0.97 V (0.1 ns step)
+   * - 70 mV
+     - 0, 47.02 ns, 0.86 V
+     - 0, 23.24 ns, 0.69 V
+     - 0, 20.88 ns, 0.99 V
+   * - 100 mV
+     - 0, 46.96 ns, 0.89 V
+     - 0, 23.50 ns, 0.72 V
+     - 0, 20.96 ns, 1.02 V
+   * - 200 mV
+     - 0, 46.58 ns, 0.99 V
+     - 0, 24.00 ns, 0.81 V
+     - 0, 20.62 ns, 1.10 V
+   * - 400 mV
+     - 0, 46.87 ns, 1.17 V
+     - 0, 24.42 ns, 1.00 V
+     - 0, 20.47 ns, 1.27 V
+   * - 800 mV
+     - 0, 46.52 ns, 1.53 V
+     - 0, 25.00 ns, 1.38 V
+     - 0, 19.49 ns, 1.62 V (0.1 ns step)
+
+.. list-table:: Ripple sweep, ber5m pattern, 5 Mbps: bit errors or least margin, largest device voltage
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Ripple
+     - tt
+     - slow
+     - fast
+   * - 60 mV
+     - 0, 23.51 ns, 0.87 V
+     - 0, 11.43 ns, 0.70 V
+     - 0, 12.00 ns, 1.02 V
+   * - 100 mV
+     - 0, 22.89 ns, 0.89 V
+     - 0, 10.98 ns, 0.72 V
+     - 0, 11.49 ns, 1.02 V
+   * - 120 mV
+     - 0, 22.52 ns, 0.90 V
+     - 0, 10.41 ns, 0.73 V
+     - 0, 11.46 ns, 1.02 V
+   * - 160 mV
+     - not run (outside the supply range)
+     - 0, 10.01 ns, 0.75 V
+     - 0, 10.88 ns, 1.01 V
+   * - 200 mV
+     - not run (outside the supply range)
+     - 0, 9.04 ns, 0.79 V
+     - 0, 10.10 ns, 1.01 V
+   * - 240 mV
+     - not run (outside the supply range)
+     - 0, 8.53 ns, 0.82 V
+     - 0, 9.63 ns, 1.00 V
+
+.. list-table:: Ripple sweep, ber2m5 pattern, 2.5 Mbps: bit errors or least margin, largest device voltage
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Ripple
+     - tt
+     - slow
+     - fast
+   * - 60 mV
+     - 0, 47.03 ns, 0.87 V
+     - 0, 23.73 ns, 0.70 V
+     - 0, 21.02 ns, 1.02 V
+   * - 100 mV
+     - 0, 46.96 ns, 0.89 V
+     - 0, 23.50 ns, 0.72 V
+     - 0, 20.96 ns, 1.02 V
+   * - 120 mV
+     - 0, 46.65 ns, 0.90 V
+     - 0, 23.47 ns, 0.73 V
+     - 0, 20.86 ns, 1.02 V
+   * - 160 mV
+     - not run (outside the supply range)
+     - 0, 23.00 ns, 0.75 V
+     - 0, 20.43 ns, 1.01 V
+   * - 200 mV
+     - not run (outside the supply range)
+     - 0, 22.50 ns, 0.79 V
+     - 8 errors, 1.01 V
+   * - 240 mV
+     - not run (outside the supply range)
+     - 0, 22.00 ns, 0.83 V
+     - 10 errors, 1.01 V

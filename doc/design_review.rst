@@ -252,9 +252,8 @@ shows.
 The findings on the plan for the drawn comparator and bias, the wider Td
 margins, the carrier detect and the sweeps to failure are listed below with
 the rows and tests that cover them. DR-18 and DR-20 belong to the timer,
-DR-17 and DR-19 to the carrier detect. DR-21 stays open in the pending
-list: its sweeps are built as make targets, and only part of them has run
-on the final circuit.
+DR-17 and DR-19 to the carrier detect, DR-21 to the sweeps of the input
+range and the supply ripple.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +318,8 @@ on the final circuit.
      - The ripple sweep stays inside the supply range, and the carrier sweep
        ends at the first bit error or where a device first sees more than
        1.32 V, measured in the same run.
-     - open: the sweeps (make sweep-carrier, make sweep-ripple) are built,
-       and only the ber5m carrier sweep has run on the
-       final circuit (pending list, datasheet section 12)
+     - ``make sweep-carrier`` and ``make sweep-ripple`` at 3acb6e6
+       (datasheet section 12): every run's bit errors, least margin and
+       largest device voltage, failures too; each carrier range ends
+       below at a bit failure and above at 800 mV, where a device sees
+       1.38 to 1.62 V, and every ripple stays inside 1.08 to 1.32 V

@@ -69,6 +69,13 @@ loses its drop; a longer cascode-gate resistor cut the move to 1.09 % at fast bu
 outside the model's fit, and it was taken back (notes 2.12, 7.8 and 7.9). The long model records carry the
 ripple and seeded jitter from the .noise estimates. They were run outside CI.
 
+The sweeps to failure (`make sweep-carrier` and `make sweep-ripple` at 3acb6e6, five blocks extracted, outside CI)
+find every bit right with both patterns from 20 mV (35 mV at fast) to 400 mV of carrier peak; at 800 mV every bit is
+still right, but a device sees 1.38 to 1.62 V, over its 1.32 V rating, and no input clamp is fitted. The carrier
+detect's threshold (11.6 to 22.6 mV) lies below the smallest carrier at each corner. With ripple up to the largest
+inside the supply range no bit failed, except with the 2.5 Mbps pattern at fast from 200 mV, twice the
+specification's ripple (datasheet section 12).
+
 ## 2. Pins
 
 The pins of `fskd_top` are listed below in subcircuit order.
