@@ -398,7 +398,8 @@ The 1 % goal for the supply step is missed at every corner on the 10 MHz
 range and at slow and fast on the 5 MHz range. Its cause is the kit's
 threshold of the narrower mirror halves, and the attempts at a fix are in
 failure notes 2.12, 7.8 and 7.9. The plot gives Td of every sample at each
-corner with the limits.
+corner with the limits (``make plots`` on the CI run at 4e0913f, not made
+again; the ranges of the run at 3acb6e6 differ from it by 0.1 ns at most).
 
 .. image:: td_corners.png
    :width: 600
