@@ -163,6 +163,7 @@ missed by 5.5 minutes (pending list, `ci_wall_time`).
 | `.ci/run` on a clean clone at 4e0913f, comparator with six tail units and a 10u/0.5u pair, all four configurations SIGNOFF PASS | 8 cores, alone | 1595 s (27 min) |
 | `.ci/run` on a clean clone of the sources of c6f6f86 before they were committed, limiter and Schmitt trigger drawn, carrier detect, all six configurations SIGNOFF PASS, 88 own tests passed | 8 cores, alone | 3308 s (55 min) |
 | `.ci/run` on a clean clone at 3acb6e6, the cuts of failure note 9.2, all six configurations SIGNOFF PASS, 89 own tests passed | 8 cores, alone | 2130 s (36 min) |
+| `.ci/run` on a clean clone at 62388a3, the same circuits and benches, all six configurations SIGNOFF PASS, 89 own tests passed | 8 cores, the last sweep runs beside it for its first 13 minutes | 2388 s (40 min) |
 
 The first two runs were of the first cut with every block on its schematic. The third adds the layout, its DRC,
 LVS and extracted benches, the duty rows with 30 samples at each corner and two planted faults. It ended with
@@ -183,7 +184,9 @@ configurations ended with SIGNOFF PASS. The tenth has the cuts of failure note 9
 summary: 89 own tests passed, and all six configurations ended with SIGNOFF PASS (35 of 35 spec items and 4 of 4
 faults on signoff/fskd.toml); its
 figures equal those of the ninth within 0.05 ns on the sampling margins, and they are the figures that this
-README and the datasheet give.
+README and the datasheet give. The eleventh ran on the monoflop's new size comments, the own tests' shared judging
+proc and sweep2m5's step parameter, with its figures equal to the tenth's; its time is not a measure, because sweep
+runs shared the machine. The commits after it change only the datasheet, the README and the pending list.
 
 ## 5. Files
 
