@@ -602,6 +602,17 @@ its fix. Figures are from schematic runs at the corner named.
    model's td bench saw one ``clk`` pulse of five. The model now reads the
    level on every poll as well.
 
+8.8 Missed clocks at 200 mV of ripple, 2.5 Mbps pattern, fast
+   In ``make sweep-ripple`` at 3acb6e6 the ber2m5 pattern at fast with a
+   100 mV carrier gave 8 bit errors at 200 mV of ripple (1.32 down to
+   1.12 V) and 10 at 240 mV, while the ber5m pattern and both patterns at
+   slow held every bit up to 240 mV. The run's record has three counted
+   bit windows with no ``clk`` pulse at 200 mV, and the clocked bits keep
+   a least margin of 19.44 ns, so the errors are missed monoflop firings,
+   not late samples. Their cause (the carrier detect's gate, the limiter
+   or the timer's recovery at the low supply) was not examined, and
+   nothing was changed; the ripple is twice that of the specification.
+
 9. Run time of the sign-off
 ===========================
 
