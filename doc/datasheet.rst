@@ -62,11 +62,13 @@ The pins of ``fskd_top`` are listed in subcircuit order.
      -
    * - rf_in
      - input
-     - FSK carrier, 100 mV peak from a 1 kOhm source, AC-coupled inside
+     - FSK carrier, 100 mV peak from a 1 kOhm source, AC-coupled inside,
+       each bit starting on a rising zero crossing
    * - iref
      - reference
-     - 4 uA sunk by the bandgap, pin between 0.32 and 0.73 V, at most
-       200 fF to vss on the pin and its route
+     - 4 uA sunk by the bandgap. The pin sits 0.16 V (the drop on XRC)
+       below the mirror gate, so it rises with vdd. At most 200 fF to vss
+       on the pin and its route.
    * - vref
      - input
      - 0.4 V from the bandgap through up to 10 kOhm, decoupled inside
@@ -127,6 +129,9 @@ preamble aligns ``clk`` to the bits.
 
 3.2 Data framing
 ----------------
+
+Each bit starts on a rising zero crossing of ``rf_in``. A carrier of the
+other polarity is not decoded, because ``clk`` then rises inside the bits.
 
 Every pattern starts with at least five 1-bits. A monoflop that fires on a
 mid-bit edge stays misaligned through a run of 0-bits, is still busy when

@@ -323,3 +323,22 @@ range and the supply ripple.
        largest device voltage, failures too; each carrier range ends
        below at a bit failure and above at 800 mV, where a device sees
        1.38 to 1.62 V, and every ripple stays inside 1.08 to 1.32 V
+
+6. Review of the pin descriptions
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 40 40 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-22
+     - misleads a user
+     - The ``iref`` range came from whole 40 um mirror devices; a negated
+       carrier's first rising edge falls half a cycle into each bit.
+     - Range withdrawn; each bit starts on a rising ``rf_in`` zero crossing.
+     - no bench

@@ -53,7 +53,8 @@ its fix. Figures are from schematic runs at the corner named.
 2.5 iref pin at 0.19 V at the slow corner
    The rhigh resistor that sets the cascode gate dropped 0.31 V at wcs and
    0 C, below the 0.3 V that the bandgap's sink needs. A 40 kOhm rppd
-   replaced it and the pin sits at 0.32 V.
+   replaced it and the pin then sat at 0.32 V, with whole 40 um mirror
+   devices.
 
 2.6 Comparator offset too large
    With a 2u/1u load mirror the delay spread over twelve mismatch seeds was

@@ -84,8 +84,8 @@ The pins of `fskd_top` are listed below in subcircuit order.
 |----------|-----------|----------|
 | vdd      | supply    | 1.08 to 1.32 V, shared with the stimulator's logic |
 | vss      | ground    | |
-| rf_in    | input     | FSK carrier, 100 mV peak from a 1 kΩ source, AC-coupled inside |
-| iref     | output    | 4 µA sunk by the bandgap, the pin sits between 0.32 and 0.73 V, at most 200 fF to vss |
+| rf_in    | input     | FSK carrier, 100 mV peak from a 1 kΩ source, AC-coupled inside, each bit starting on a rising zero crossing |
+| iref     | output    | 4 µA sunk by the bandgap. The pin sits 0.16 V (the drop on XRC) below the mirror gate, so it rises with vdd. At most 200 fF to vss on the pin and its route |
 | vref     | input     | 0.4 V from the bandgap, through up to 10 kΩ, decoupled inside |
 | range_5m | input     | low for the 10 MHz range (5 Mbps), high for the 5 MHz range (2.5 Mbps) |
 | clk      | output    | recovered clock, high for Td from the first rising carrier edge of each bit |
@@ -95,7 +95,6 @@ The pins of `fskd_top` are listed below in subcircuit order.
 Every pattern starts with at least five 1-bits, which align the monoflop from either alignment, and ends with two
 more 1-bits, so that the last data bit is read. After the supply rises, the input high-pass and the mirror's gate
 filter take several microseconds to settle (section 3.3 of doc/datasheet.rst), which is longer than the preamble.
-The `iref` pin and its route may carry at most 200 fF to vss.
 
 ## 3. Use
 
