@@ -66,9 +66,9 @@ The pins of ``fskd_top`` are listed in subcircuit order.
        each bit starting on a rising zero crossing
    * - iref
      - reference
-     - 4 uA sunk by the bandgap. The pin sits 0.16 V (the drop on XRC)
-       below the mirror gate, so it rises with vdd. At most 200 fF to vss
-       on the pin and its route.
+     - 4 uA sunk by the bandgap. The pin sits about 0.16 V (4 uA on
+       XRC's 40 kOhm) below the mirror gate, so it rises with vdd. At
+       most 200 fF to vss on the pin and its route.
    * - vref
      - input
      - 0.4 V from the bandgap through up to 10 kOhm, decoupled inside

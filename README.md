@@ -85,7 +85,7 @@ The pins of `fskd_top` are listed below in subcircuit order.
 | vdd      | supply    | 1.08 to 1.32 V, shared with the stimulator's logic |
 | vss      | ground    | |
 | rf_in    | input     | FSK carrier, 100 mV peak from a 1 kΩ source, AC-coupled inside, each bit starting on a rising zero crossing |
-| iref     | output    | 4 µA sunk by the bandgap. The pin sits 0.16 V (the drop on XRC) below the mirror gate, so it rises with vdd. At most 200 fF to vss on the pin and its route |
+| iref     | output    | 4 µA sunk by the bandgap. The pin sits about 0.16 V (4 µA on XRC's 40 kΩ) below the mirror gate, so it rises with vdd. At most 200 fF to vss on the pin and its route |
 | vref     | input     | 0.4 V from the bandgap, through up to 10 kΩ, decoupled inside |
 | range_5m | input     | low for the 10 MHz range (5 Mbps), high for the 5 MHz range (2.5 Mbps) |
 | clk      | output    | recovered clock, high for Td from the first rising carrier edge of each bit |
@@ -163,6 +163,7 @@ missed by 5.5 minutes (pending list, `ci_wall_time`).
 | `.ci/run` on a clean clone of the sources of c6f6f86 before they were committed, limiter and Schmitt trigger drawn, carrier detect, all six configurations SIGNOFF PASS, 88 own tests passed | 8 cores, alone | 3308 s (55 min) |
 | `.ci/run` on a clean clone at 3acb6e6, the cuts of failure note 9.2, all six configurations SIGNOFF PASS, 89 own tests passed | 8 cores, alone | 2130 s (36 min) |
 | `.ci/run` on a clean clone at 62388a3, the same circuits and benches, all six configurations SIGNOFF PASS, 89 own tests passed | 8 cores, the last sweep runs beside it for its first 13 minutes | 2388 s (40 min) |
+| `.ci/run` on a clean clone at 389d22a, the same circuits and benches, all six configurations SIGNOFF PASS, 89 own tests passed, 11,694 CPU-seconds (user and system) | 8 cores, alone | 1679 s (28 min) |
 
 The first two runs were of the first cut with every block on its schematic. The third adds the layout, its DRC,
 LVS and extracted benches, the duty rows with 30 samples at each corner and two planted faults. It ended with
@@ -186,6 +187,9 @@ figures equal those of the ninth within 0.05 ns on the sampling margins, and the
 README and the datasheet give. The eleventh ran on the monoflop's new size comments, the own tests' shared judging
 proc and sweep2m5's step parameter, with its figures equal to the tenth's; its time is not a measure, because sweep
 runs shared the machine. The commits after it change only the datasheet, the README and the pending list.
+The twelfth ran at 389d22a, which changes only documents after the eleventh. It took 11,694 CPU-seconds (user
+and system, from bash's `time`), within the 12,000 of CI's budget by 2.5 %; its figures were not compared with the
+tenth's, and the pending row `ci_wall_time` still gives the tenth's run.
 
 ## 5. Files
 
